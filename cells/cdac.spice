@@ -1,0 +1,129 @@
+* Top-plate-sampled binary capacitor array with its bottom-plate drivers
+
+.subckt cdac top d5 d4 d3 d2 d1 d0 vrefp vrefn vdda vss
+
+* bottom-plate drivers
+* Two inverters per bit, the second between vrefp and vrefn, so a bit of 1 leaves its
+* plate on vrefp. Its PMOS is four times its NMOS because the PMOS gate drive is only
+* vrefp. The first stage is about a quarter of the second.
+
+* bit 5 driver, 0.4 ns to 0.1 LSB at ss
+XMfirst5n bar5 d5 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMfirst5p bar5 d5 vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMlast5n plate5 bar5 vrefn vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMlast5p plate5 bar5 vrefp vdda sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* bit 4 driver, half of bit 5
+XMfirst4n bar4 d4 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMfirst4p bar4 d4 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMlast4n plate4 bar4 vrefn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMlast4p plate4 bar4 vrefp vdda sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* bit 3 driver, quarter of bit 5
+XMfirst3n bar3 d3 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.362 as=0.362 pd=3.08 ps=3.08
+XMfirst3p bar3 d3 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlast3n plate3 bar3 vrefn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlast3p plate3 bar3 vrefp vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* bit 2 driver, eighth of bit 5
+XMfirst2n bar2 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMfirst2p bar2 d2 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlast2n plate2 bar2 vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlast2p plate2 bar2 vrefp vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* bit 1 driver, sixteenth of bit 5
+XMfirst1n bar1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMfirst1p bar1 d1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlast1n plate1 bar1 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlast1p plate1 bar1 vrefp vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bit 0 driver, thirty-second of bit 5
+XMfirst0n bar0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMfirst0p bar0 d0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMlast0n plate0 bar0 vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMlast0p plate0 bar0 vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* unit capacitors, 2 um by 2 um
+* one instance a unit, so every unit draws its own mismatch
+* bit 5, 32 units
+XC5_0 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_1 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_2 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_3 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_4 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_5 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_6 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_7 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_8 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_9 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_10 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_11 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_12 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_13 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_14 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_15 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_16 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_17 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_18 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_19 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_20 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_21 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_22 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_23 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_24 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_25 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_26 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_27 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_28 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_29 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_30 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5_31 top plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* bit 4, 16 units
+XC4_0 top plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4_1 top plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4_2 top plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4_3 top plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4_4 top plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4_5 top plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4_6 top plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4_7 top plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4_8 top plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4_9 top plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4_10 top plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4_11 top plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4_12 top plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4_13 top plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4_14 top plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4_15 top plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* bit 3, 8 units
+XC3_0 top plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC3_1 top plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC3_2 top plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC3_3 top plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC3_4 top plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC3_5 top plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC3_6 top plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC3_7 top plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* bit 2, 4 units
+XC2_0 top plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC2_1 top plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC2_2 top plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC2_3 top plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* bit 1, 2 units
+XC1_0 top plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC1_1 top plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* bit 0, one unit
+XC0_0 top plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* dummy unit on vrefn
+XCdummy top vrefn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* wire estimate, top plate routing to switch and preamplifier
+Cwire top vss 8f
+
+.ends cdac
