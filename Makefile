@@ -1,0 +1,42 @@
+# freqdual-sar build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RAMP_RUN := build/signoff/freqdual.sim.ramp_fast/spec/ramp_fast/tt
+
+export TMPDIR ?= /tmp
+
+.PHONY: all ramp ramp-slow test check pending clean
+
+all: netlist
+
+include mk/logic.mk
+
+# converter on the ramp at typical, every code printed
+ramp: netlist
+	$(SIGNOFF) sim signoff/freqdual.toml ramp_fast --corner tt
+	$(PYTHON) tools/ramp_figures.py $(RAMP_RUN)/ramp.raw --codes
+
+ramp-slow: netlist
+	$(SIGNOFF) sim signoff/freqdual.toml ramp_slow --corner tt
+	$(PYTHON) tools/ramp_figures.py build/signoff/freqdual.sim.ramp_slow/spec/ramp_slow/tt/ramp.raw --codes
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+# build, tests, then every configuration in signoff/
+check: netlist test
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
