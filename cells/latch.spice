@@ -1,0 +1,41 @@
+* PMOS-input StrongARM latch with a NOR set-reset latch
+
+.subckt latch inp inn clk q qb vdda vss
+
+* clock inverter
+XMck_p clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMck_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tail, wide so that top stays near vdda
+XMtail top clkb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* input pair
+* Short channels lower the threshold (about 1 V at ss, -40 C), so the latch
+* starts while the preamplifier outputs are still well above its input pair's
+* saturation limit. W*L = 1.4 um2 keeps the pair's offset near 7 mV.
+XMin_p xn inp top vdda sky130_fd_pr__pfet_01v8 w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMin_n xp inn top vdda sky130_fd_pr__pfet_01v8 w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* cross-coupled pair, small NMOS so the PMOS side can lift rp and rn
+XMcp_n rn rp xn vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcp_p rp rn xp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcn_n rn rp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMcn_p rp rn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* reset low
+XMrx_n xn clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrx_p xp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrr_n rn clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrr_p rp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* NOR set-reset latch, rp sets q
+XMq1_p qm rn vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMq2_p q qb qm vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMq1_n q rn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XMq2_n q qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XMqb1_p qbm rp vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMqb2_p qb q qbm vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMqb1_n qb rp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XMqb2_n qb q vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+
+.ends latch
