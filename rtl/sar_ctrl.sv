@@ -30,6 +30,7 @@ module sar_ctrl (
 
   logic [4:0] phase;
   logic       coarse;
+  logic       compare;
   logic       fine;
   logic       primed;
   logic       hold_open;
@@ -51,14 +52,22 @@ module sar_ctrl (
   // comparator clock and fine select
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      cmp_clk <= 1'b0;
+      compare <= 1'b0;
       fine    <= 1'b0;
       primed  <= 1'b0;
     end else begin
-      cmp_clk <= phase[1] | phase[3];
+      compare <= phase[1] | phase[3];
       fine    <= phase[2] | phase[3];
       primed  <= primed | phase[4];
     end
+
+  // The bank clock goes out through a kit delay cell (0.3 ns at tt, 0.6 ns at
+  // ss) so that the coarse codes, which leave half a clock after the sampling
+  // edge, have settled on the top plates before the preamplifiers start.
+  sky130_fd_sc_hd__clkdlybuf4s25_2 compare_delay (
+    .A (compare),
+    .X (cmp_clk)
+  );
 
   // Coarse codes leave on the falling edge after the sampling edge, so the
   // bottom plates move half a clock after sample falls and never while the

@@ -20,6 +20,37 @@ references come from outside.
                                     └──► dout[5:0], valid
 ```
 
+## How it converts
+
+Each of the four DACs is a differential pair of top-plate-sampled binary arrays of 2 um by 2 um
+MIM units (32, 16, 8, 4, 2, 1 and one fixed unit on vrefn). While `sample` is high the two
+bootstrapped samplers track the input onto all eight top plates and the bottom plates sit at the
+preset code 32. After the sampling edge DAC i moves to its coarse code, so preamplifier i sees the
+input minus its own threshold (-0.6, -0.2, +0.2 and +0.6 V). The even latches read one
+preamplifier each, and the odd latches compare an output of one preamplifier with an output of its
+neighbour, which puts their thresholds halfway between (-0.4, 0 and +0.4 V). The coarse
+thermometer gives j, the top three bits. In the fine cycle every DAC moves to `{~j, LSBs}` and the
+same bank resolves the last three bits k, with thresholds 8j + 1 to 8j + 7 LSB. The output word is
+8j + k in offset binary (0 is -0.8 V), one conversion after its sampling edge.
+
+The references are set once from the typical array gain: vrefp = 1.3143 V and vrefn = 0.4857 V,
+so that one code step is 25 mV on the differential top plates.
+
+| Block | File | Ports |
+|---|---|---|
+| sampler | `cells/sampler.spice` | vin top0 top1 top2 top3 sample vdda vss |
+| cdac | `cells/cdac.spice` | top d5 d4 d3 d2 d1 d0 vrefp vrefn vdda vss |
+| preamp | `cells/preamp.spice` | inp inn outp outn clk slow vdda vss |
+| latch | `cells/latch.spice` | inp inn clk q qb vdda vss |
+| bank | `cells/bank.spice` | inp0..3 inn0..3 clk slow dec6..dec0 vdda vss |
+| sar_ctrl | `rtl/sar_ctrl.sv` | clk rst_n dec[6:0] sample cmp_clk dacp0..3[5:0] dacn0..3[5:0] dout[5:0] valid |
+| freqdual | `cells/freqdual.spice` | vinp vinn vrefp vrefn clk rst_n slow dout5..dout0 valid vdda vddd vss |
+
+The bench clock `clk` runs at five times the sample rate (500 MHz in fast mode, 125 MHz in slow
+mode). `sample` is high for the first clock of each conversion, the comparator clock is high in
+the third (coarse) and fifth (fine), and `dout` and `valid` are loaded at the sampling edge of
+the following conversion. `valid` rises with the first word after reset and stays high.
+
 ## Results
 
 RESULTS_TABLE
