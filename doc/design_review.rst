@@ -65,7 +65,7 @@ case below was taken into the design. The last column names the bench or test th
      - Slow mode barely lowers the energy a conversion, because a dynamic preamplifier discharges
        its outputs in every comparison whatever its tail.
      - See S2, which changes the design so that it does.
-     - ``ramp_fast`` and ``ramp_slow`` print ``energy_pj``. The own row ``slow_energy_saving``.
+     - ``ramp_fast`` and ``ramp_slow`` print ``energy_pj``. The own goal ``slow_energy_saving_pj``.
    * - R7
      - moderate
      - A sigma from 30 samples scatters from 0.74 to 1.26 times the true value, so a design exactly
@@ -84,17 +84,22 @@ case below was taken into the design. The last column names the bench or test th
        200 mV in fast mode is fully steered there in slow mode. At the coarse interpolated
        thresholds both neighbours then give no gain, and latch offset decides. No mismatch run
        covered slow mode.
-     - The preamplifier's large-signal gain is designed with ``slow`` high. ``bank_offset`` runs in
-       both modes under the same limits.
+     - ``bank_offset`` runs in both modes under the same limits, so a loss of gain at the coarse
+       interpolated thresholds in slow mode shows up as offset there. The preamplifier's gain at
+       200 mV with ``slow`` high has no bench of its own.
      - Own rows ``offset_slow_*`` (``bank_offset`` at ``slow = 1``, 30 samples at tt).
    * - S2
      - serious
      - A preamplifier that discharges fully in every comparison draws the same charge with half its
        tail, and the logic, reference and sampler energy is spent once a conversion in either mode.
        The slow power row allows 32 pJ a conversion, so the mode pin could ship with no saving.
-     - Each preamplifier stops discharging once its latches have decided, so the slower
-       discharge of slow mode draws less charge. The switched-off tail half also gets no clock.
-     - Own row ``slow_energy_saving``: slow-mode energy a conversion below fast mode at tt.
+     - The switched-off tail half gets no clock in slow mode. A stop that reset the preamplifiers
+       a fixed delay after the latch clock saved 0.3 pJ more in slow mode, but it cut off slow
+       interpolating decisions and was removed (see the failures). A stop taken from the latches'
+       own decisions needs a done output on the latch and is not built. The saving that remains is
+       small (bank energy at tt: 6.35 pJ fast, 6.25 pJ slow).
+     - Own goal ``slow_energy_saving_pj`` over the own rows ``energy_fast`` and ``energy_slow``:
+       slow-mode energy a conversion below fast mode at tt.
    * - S3
      - moderate
      - An agreement figure built from output codes on the 128 ramp samples reads zero while the

@@ -114,3 +114,12 @@ Top plates not settled at the sampling edge
    edge. Two small inverters now sit ahead of every DAC driver, and the comparator clock leaves
    the logic through a kit delay cell (0.3 ns at tt, 0.6 ns at ss) so that the coarse codes settle
    before the bank is clocked. The input buffers cost about 0.17 ns of DAC settling at ss.
+
+Missing code in slow mode at ff
+   With the preamplifiers reset by a fixed-delay stop 1.2 to 1.4 ns after the latch clock, the
+   converter missed code 1 in slow mode at ff and made errors of 1 LSB at tt. At half tail
+   current an interpolating latch with 6 mV of input had not finished regenerating when its
+   preamplifiers were reset, so it kept its previous level. The stop was removed, and the
+   preamplifiers now stay in evaluation until the comparator clock falls, as in fast mode. The
+   stop had saved 0.7 to 0.9 pJ a conversion in the bank (bank energy testbench at tt: fast 5.80
+   and slow 5.50 pJ with the stop, 6.35 and 6.25 pJ without it).
