@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -52,7 +51,6 @@ def test_missing_file_fails(tmp_path):
         read_raw(tmp_path / "none.raw")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
 @pytest.mark.parametrize("mode", ["binary", "ascii"])
 def test_reads_ngspice_output(tmp_path, mode):
     deck = (CASES / "rc_step.spice").read_text().replace("@MODE@", mode)
