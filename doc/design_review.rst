@@ -22,7 +22,9 @@ case below was taken into the design. The last column names the bench or test th
        after the fine comparison began (an input of -0.41 V converted to 9 instead of 15).
      - Coarse decisions pass transparent hold latches and a two-level thermometer decode straight
        into the fine MSBs. The coarse codes leave behind the sampling edge, dout is loaded over a
-       two-cycle path, and the schematic bank is designed to 1.1 ns at ss.
+       two-cycle path, and the schematic bank is designed to 1.1 ns at ss. The converter at ss
+       later showed that the comparator clock also needs a kit delay cell behind its register
+       and the DAC drivers need input buffers (see the failures).
      - ``ramp_fast`` and ``ramp_slow`` at ss (rows ``ramp_*_error`` and ``ramp_*_missing``).
        ``ramp_fast`` prints ``fine_margin_ns``, the time from the settled fine code to the fine
        comparator edge. Logic slack is pending with the logic flow.
