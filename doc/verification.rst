@@ -10,7 +10,8 @@ CPU time
 
 The table gives the CPU minutes of each bench in ``.ci/run`` on a clean clone of commit 3f8af54, on
 the 8-core machine, taken from the times of each run folder's files. The whole of ``.ci/run`` took
-24.5 minutes of wall time, of which the sign-off run took 24 minutes.
+24.5 minutes of wall time there, and 23.3 minutes (1,398 s) on a clean clone of commit 1a0fa32,
+whose figures are the same.
 
 .. list-table::
    :header-rows: 1
