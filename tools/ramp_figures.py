@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from rawfile import RawFileError, read_raw  # noqa: E402
+from waveform import crossings, run_path  # noqa: E402
 
 LSB = 0.025
 FULL_SCALE_LOW = -0.8
@@ -18,18 +19,6 @@ SETTLE_BAND = 0.1 * LSB
 
 class RampError(ValueError):
     pass
-
-
-def crossings(time, wave, level, direction):
-    """Times where wave crosses level, rising (+1) or falling (-1), linearly interpolated."""
-    above = wave > level
-    if direction > 0:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def value_at(time, wave, when):
@@ -168,9 +157,7 @@ def main(argv=None):
     parser.add_argument("--no-margin", action="store_true", help="skip the fine settling margin")
     args = parser.parse_args(argv)
 
-    path = args.raw
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    path = run_path(args.raw)
     top_pairs = None if args.no_margin else [
         (f"v(xdut.top_p{index})", f"v(xdut.top_n{index})") for index in range(4)]
     try:

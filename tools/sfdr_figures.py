@@ -8,6 +8,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from rawfile import read_raw  # noqa: E402
 from spectrum import held_samples, sfdr_db  # noqa: E402
+from waveform import run_path  # noqa: E402
 
 
 def vector(raw, name):
@@ -25,9 +26,7 @@ def main(argv=None):
     parser.add_argument("--top", default="0", help="DAC whose top plates are read")
     args = parser.parse_args(argv)
 
-    path = args.raw
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    path = run_path(args.raw)
 
     try:
         raw = read_raw(path)

@@ -1,6 +1,12 @@
 """SFDR of a coherent record and the held-sample picker of the sampler bench."""
 
+import os
+import sys
+
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waveform import crossings  # noqa: E402
 
 
 class SpectrumError(ValueError):
@@ -31,15 +37,6 @@ def sfdr_db(samples):
     return float(10 * np.log10(power[fundamental] / worst))
 
 
-def falling_crossings(time, wave, level):
-    """Times where wave falls through level, linearly interpolated."""
-    above = wave > level
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def held_samples(time, sample, signal, delay=1e-9):
     """Value of signal a fixed delay after each falling 50% crossing of sample.
 
@@ -57,7 +54,7 @@ def held_samples(time, sample, signal, delay=1e-9):
     if high - low <= 0:
         raise SpectrumError("sample never switches")
 
-    instants = falling_crossings(time, sample, (low + high) / 2) + delay
+    instants = crossings(time, sample, (low + high) / 2, -1) + delay
     instants = instants[instants <= time[-1]]
     if len(instants) == 0:
         raise SpectrumError("no falling edge of sample")
