@@ -10,8 +10,10 @@ CPU time
 
 The table gives the CPU minutes of each bench in ``.ci/run`` on a clean clone of commit 3f8af54, on
 the 8-core machine, taken from the times of each run folder's files. The whole of ``.ci/run`` took
-24.5 minutes of wall time there, and 23.3 minutes (1,398 s) on a clean clone of commit 1a0fa32,
-whose figures are the same.
+24.5 minutes of wall time there, 23.3 minutes (1,398 s) on a clean clone of commit 1a0fa32, and
+32.6 minutes (1,953 s) on a clean clone of commit 9f5cc4b, all with the same figures. Every run
+of the last one took about a third longer (longest ``ramp_slow`` run 32.4 minutes, longest
+``ramp_fast`` run 24.8 minutes), so CPU time on this machine varies by that much from run to run.
 
 .. list-table::
    :header-rows: 1

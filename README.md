@@ -54,7 +54,7 @@ the following conversion. `valid` rises with the first word after reset and stay
 ## Results
 
 The table is `build/signoff/freqdual/spec/table.md` of `.ci/run` on a clean clone of commit
-1a0fa32, copied as it was printed. Every figure in it comes from schematic netlists (estimated wire
+1a0fa32, copied as it was printed (a later run on commit 9f5cc4b gave the same table). Every figure in it comes from schematic netlists (estimated wire
 loads, no block drawn yet), and none from the model, which is not built yet. Rows that read "not
 measured" and the one row missed are on the pending list, `signoff/pending`. The bank decision row is
 written for the extracted bank, so its schematic figure is not yet the sign-off figure.
