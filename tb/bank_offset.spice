@@ -4,6 +4,7 @@ Comparator bank input-referred offset by bisection
 
 .param slow=0
 .param d0=0 d1=0 d2=0 d3=0
+.param exact=0
 
 * supplies
 Vsupply supply 0 {vdd}
@@ -16,6 +17,10 @@ Vclock clock_source 0 PULSE(0 {vdd} 0.25n 100p 100p 1.9n 4n)
 Rclock clock_source clk 50
 Vslow slow_source 0 {slow*vdd}
 Rslow slow_source slow 50
+
+* search mode flag, read by the control block
+Vexact exact_flag 0 {exact}
+Rexact exact_flag 0 1meg
 
 * top plates, preamplifier i sees d_i
 Vp0 drive_p0 0 {0.9 + d0/2}
@@ -63,10 +68,84 @@ XMload_n5 load5 dec5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.
 XMload_p6 load6 dec6 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMload_n6 load6 dec6 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
-.save v(dec0) v(dec1) v(dec2) v(dec3) v(dec4) v(dec5) v(dec6)
+.save v(dec0) v(dec1) v(dec2) v(dec3) v(dec4) v(dec5) v(dec6) v(exact_flag)
 
 .control
 set num_threads=1
+
+* The first short run reads the mode flag.
+tran 20p 40p
+let exact_mode = v(exact_flag)[0]
+setplot const
+if tran1.exact_mode > 0.5
+* Exact search, one threshold at a time. Every preamplifier sees the input
+* less its own threshold, as in the converter, so the latches that share a
+* preamplifier with the searched one decide as they would there. It costs
+* twice the grouped search, so only the systematic-offset row asks for it.
+setplot const
+let steps = 10
+let span = 0.032
+let spacing = vector(2)
+let spacing[0] = 0.025
+let spacing[1] = 0.2
+let worst = 0
+
+let config = 0
+while config < 2
+  let h = spacing[config]
+  if config = 0
+    set tag = fine
+  else
+    set tag = coarse
+  end
+  let m = 1
+  while m < 8
+    let lo = 0 - span
+    let hi = span
+    let step = 0
+    while step < steps
+      let x = (lo + hi) / 2
+      let a0 = x + (m - 1) * h
+      let a1 = x + (m - 3) * h
+      let a2 = x + (m - 5) * h
+      let a3 = x + (m - 7) * h
+      alterparam d0 = $&a0
+      alterparam d1 = $&a1
+      alterparam d2 = $&a2
+      alterparam d3 = $&a3
+      reset
+      tran 20p 2.2n
+      let last = length(time) - 1
+      let latch = m - 1
+      let q = vector(7)
+      let q[0] = v(dec0)[last]
+      let q[1] = v(dec1)[last]
+      let q[2] = v(dec2)[last]
+      let q[3] = v(dec3)[last]
+      let q[4] = v(dec4)[last]
+      let q[5] = v(dec5)[last]
+      let q[6] = v(dec6)[last]
+      let decided = q[latch]
+      setplot const
+      if tran.decided > 0.8
+        let hi = x
+      else
+        let lo = x
+      end
+      let step = step + 1
+    end
+    let found = 1000 * (lo + hi) / 2
+    echo "{$tag}{$&m}_mv = $&found"
+    if abs(found) > worst
+      let worst = abs(found)
+    end
+    let m = m + 1
+  end
+  let config = config + 1
+end
+echo "largest_mv = $&worst"
+
+else
 
 * Each pass bisects the input offset x of one or more latches at once, since
 * latches that share no preamplifier can be searched together. The search
@@ -169,6 +248,8 @@ while config < 2
     let pass = pass + 1
   end
   let config = config + 1
+end
+
 end
 .endc
 
