@@ -68,6 +68,11 @@ XMload_n5 load5 dec5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.
 XMload_p6 load6 dec6 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMload_n6 load6 dec6 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
+* The set-reset latches have a balanced operating point with q = qb near
+* vdd/2, which the operating point finds, and each first decision then starts
+* from it. Start every latch at 0 as in a running converter.
+.ic v(dec0)=0 v(dec1)=0 v(dec2)=0 v(dec3)=0 v(dec4)=0 v(dec5)=0 v(dec6)=0
+
 .save v(dec0) v(dec1) v(dec2) v(dec3) v(dec4) v(dec5) v(dec6) v(exact_flag)
 
 .control
