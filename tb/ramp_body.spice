@@ -3,6 +3,10 @@
 * KLU and a step ceiling of 200 ps (fast mode) run about three times faster than the default solver at a
 * 20 ps ceiling, with under 1 mV of difference on the top plates
 .option klu
+* Bypass reuses a device's last evaluation while its terminals stay within tolerance. On ramp_fast
+* at tt it cut the CPU time by about a fifth with the same codes, energy within 0.1 % and the fine
+* margin within 7 ps.
+.option bypass=1
 .param tclock={1/(5*fsample)}
 .param tconversion={1/fsample}
 * references from the typical array gain (alpha 0.9656), the same at every corner
