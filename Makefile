@@ -4,10 +4,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RAMP_RUN := build/signoff/freqdual.sim.ramp_fast/spec/ramp_fast/tt
+CROSSINGS_OUT ?= build/crossings
 
 export TMPDIR ?= /tmp
 
-.PHONY: all ramp ramp-slow test check pending clean
+.PHONY: all ramp ramp-slow crossings test check pending clean
 
 all: netlist
 
@@ -21,6 +22,13 @@ ramp: netlist
 ramp-slow: netlist
 	$(SIGNOFF) sim signoff/freqdual.toml ramp_slow --corner tt
 	$(PYTHON) tools/ramp_figures.py build/signoff/freqdual.sim.ramp_slow/spec/ramp_slow/tt/ramp.raw --codes
+
+# blocks at the crossed corners, outside CI
+# The table is printed even on SIGNOFF FAIL, and signoff's exit status is kept.
+crossings:
+	@$(SIGNOFF) run mk/crossings.toml -j 2 --out $(CROSSINGS_OUT); status=$$?; \
+	cat $(CROSSINGS_OUT)/spec/table.md; \
+	exit $$status
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

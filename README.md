@@ -129,8 +129,9 @@ read_slang, Icarus Verilog, Magic, Netgen), the SKY130 kit under `$PDK_ROOT`, an
 project's sign-off tool. On a fresh machine with those tools:
 
 ```
-make ramp     # the converter on the 128-sample ramp at typical, every code printed
-.ci/run       # installs the packages, then runs the tests and every sign-off configuration
+make ramp       # the converter on the 128-sample ramp at typical, every code printed
+make crossings  # the blocks' short benches at the crossed corners, outside CI
+.ci/run         # installs the packages, then runs the tests and every sign-off configuration
 ```
 
 `.ci/run` runs `make check`, which builds the logic netlist, runs the Python tests
@@ -138,13 +139,19 @@ make ramp     # the converter on the 128-sample ramp at typical, every code prin
 `signoff/pending`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list, which CI prints.
 
+The specification's supply and temperature ranges also allow corners that the sign-off
+configuration leaves out: skewed process, supply and temperature ends crossed, and transistors and
+passives at opposite ends. `make crossings` runs the sampler, DAC and latch benches there from
+`mk/crossings.toml`, with the limits of the sign-off rows, and prints the table. It is run by hand
+after a block changes, not by CI, so it may end SIGNOFF FAIL.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One block a file: `sampler`, `cdac`, `preamp`, `latch` (leaf cells), `bank` and `freqdual` (levels above) |
 | `rtl/` | `sar_ctrl.sv`, the conversion logic |
-| `syn/`, `mk/` | Yosys script and make rules that turn the logic into a SPICE netlist of kit cells |
+| `syn/`, `mk/` | Yosys script and make rules that turn the logic into a SPICE netlist of kit cells, and the crossed-corner configuration |
 | `tb/` | ngspice testbenches, one a figure group |
 | `tools/` | Raw-file reader, ramp and spectrum figures, netlist writer |
 | `tests/` | pytest tests of the tools; `tests/cases/` holds inputs written here |
