@@ -16,7 +16,7 @@ include mk/logic.mk
 
 # converter on the ramp at typical, every code printed
 ramp: netlist
-	$(SIGNOFF) sim signoff/freqdual.toml ramp_fast --corner tt
+	$(SIGNOFF) sim signoff/freqdual.toml ramp_fast --corner tt --at fsample=100e6
 	$(PYTHON) tools/ramp_figures.py $(RAMP_RUN)/ramp.raw --codes
 
 ramp-slow: netlist
