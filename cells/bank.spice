@@ -24,16 +24,6 @@ XP1 inp1 inn1 outp1 outn1 pclk slow vdda vss preamp
 XP2 inp2 inn2 outp2 outn2 pclk slow vdda vss preamp
 XP3 inp3 inn3 outp3 outn3 pclk slow vdda vss preamp
 
-* preamplifier outputs, wire estimate
-Cwire_p0 outp0 vss 5f
-Cwire_n0 outn0 vss 5f
-Cwire_p1 outp1 vss 5f
-Cwire_n1 outn1 vss 5f
-Cwire_p2 outp2 vss 5f
-Cwire_n2 outn2 vss 5f
-Cwire_p3 outp3 vss 5f
-Cwire_n3 outn3 vss 5f
-
 * latches, odd ones interpolate
 XL0 outp0 outn0 lclk dec0 decb0 vdda vss latch
 XL1 outp1 outn0 lclk dec1 decb1 vdda vss latch
