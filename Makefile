@@ -12,6 +12,7 @@ export TMPDIR ?= /tmp
 all: netlist
 
 include mk/logic.mk
+include mk/layout.mk
 
 # converter on the ramp at typical, every code printed
 ramp: netlist
@@ -26,7 +27,7 @@ test: netlist
 	$(PYTHON) -m pytest -q tests
 
 # build, tests, then every configuration in signoff/
-check: netlist test
+check: netlist test layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
