@@ -12,12 +12,12 @@ set size(pre_clkb_n)  {0.5 0.15 1}  ;# XMclkb_n
 set size(pre_nor_p)   {2 0.15 1}    ;# XMnor1_p, XMnor2_p in series
 set size(pre_nor_n)   {0.5 0.15 1}  ;# XMnor1_n, XMnor2_n
 set size(lat_in)      {1.75 0.2 2}  ;# XMin_p, XMin_n: two units each, w=7
-set size(lat_tail)    {2 0.15 8}    ;# XMtail, w=16
+set size(lat_tail)    {2 0.15 4}    ;# XMtail, two halves, w=16
 set size(lat_cp)      {1 0.15 1}    ;# XMcp_n, XMcp_p
 set size(lat_cn)      {1.5 0.15 1}  ;# XMcn_n, XMcn_p
 set size(lat_reset)   {0.5 0.15 1}  ;# XMrx_*, XMrr_*
-set size(lat_ck_p)    {2 0.15 1}    ;# XMck_p
-set size(lat_ck_n)    {1 0.15 1}    ;# XMck_n
+set size(lat_ck_p)    {1 0.15 1}    ;# XMck_p, two mirrored halves, w=2
+set size(lat_ck_n)    {0.5 0.15 1}  ;# XMck_n, two mirrored halves, w=1
 set size(lat_nor_p)   {1.5 0.15 1}  ;# XMq*_p, XMqb*_p
 set size(lat_nor_n)   {0.65 0.15 1} ;# XMq*_n, XMqb*_n
 set size(drv_ck_p)    {2 0.15 2}    ;# XMck_p, w=4
@@ -97,20 +97,21 @@ proc padrows {name} {
     return [list [expr {$y1 / 200.0 + 0.085}] [expr {$y2 / 200.0 - 0.085}]]
 }
 
-proc latch {} {
-    cellname create latch
-    load latch
-    # track heights: h1 (cp gates), pocket, h2, g, b, c
-    lassign {-3.95 -4.4} h1a h1b
-    lassign {-7.6 -8.1} pka pkb
-    lassign {-9.0 -9.42 -9.84 -10.35} h2v h2m h2q h2k
-    lassign {-14.25 -14.75 -15.2} ga gb gc
-    lassign {-18.4 -18.9 -19.45 -19.95 -20.4} b1 b2 b3 b4 b5
-    lassign {-24.2 -24.7} c1 c2
-    set bottom -25.7
+# Variant a puts inp on the outer quad units, variant b on the inner ones. The bank
+# alternates them, so every preamplifier output sees one unit of each kind.
+proc latch {v} {
+    cellname create latch_$v
+    load latch_$v
+    lassign {-6.75 -7.25 -8.05} x1 x2 x3
+    lassign {-11.8} c1
+    lassign {-12.35 -12.85 -13.35 -13.85} hv hm hq hk
+    lassign {-18.25 -17.75 -18.75} ga gb gc
+    lassign {-22.0 -22.5 -23.05} b1 b2 b3
+    set bottom -29.1
+    set yr [expr {$bottom + 0.3}]
 
-    # input quad, A B B A, inp on the outer units
-    foreach {n x f} {0 -4.24 0  1 -2.12 0  2 0 1  3 2.12 1} {set q($n) [dev XLin$n p lat_in $x -3.41 $f]}
+    # input quad, A B B A
+    foreach {n x f} {0 -4.24 0  1 -2.12 0  2 0 1  3 2.12 1} {set q($n) [dev XL${v}in$n p lat_in $x -3.41 $f]}
     foreach n {0 1 2 3} {
         set d $q($n)
         set xc [expr {$n < 2 ? [g $d x1] : [g $d x2]}]
@@ -118,122 +119,135 @@ proc latch {} {
         hw m1 [g $d yt] $xc [fin $d 1] 0.23
         hw m1 [g $d yb] $xc [fin $d 0] 0.23
         vw m1 $xc [g $d yb] [g $d yt] 0.23
-        set xd [expr {$xc + $dir * 0.55}]
+        set xd [expr {$xc + $dir * 0.2}]
         via1 $xd [g $d yt] h
         via2 $xd [g $d yt]
         vw m3 $xd [g $d yt] 1.0 0.3
-        foreach c {0 2} {via1 [col $d $c] -2.0}
-        via1 [col $d 1] [expr {$n == 0 || $n == 3 ? -1.505 : -1.105}]
+        foreach c {0 2} {via1 [col $d $c] -1.0; via1 [col $d $c] -2.38}
+        via1 [col $d 1] [expr {$n == 0 || $n == 3 ? -1.46 : -1.92}]
     }
-    hw m2 -1.505 -5.1 3.34
-    hw m2 -1.105 -3.34 5.1
-    hw m2 -2.0 -3.83 3.83
-    via2 -5.1 -1.505
-    via2 5.1 -1.105
-    foreach x {-1.0 1.0} {via2 $x -2.05; vw m3 $x -6.05 -2.05 0.3; via2 $x -6.05}
+    # drain bars between two source bars; the outer drains are xn in variant a
+    lassign [expr {$v eq "a" ? {-1.46 -1.92} : {-1.92 -1.46}}] yxn yxp
+    hw m2 $yxn -4.77 3.34
+    hw m2 $yxp -3.34 4.77
+    foreach y {-1.0 -2.38} {hw m2 $y -3.83 3.83}
 
-    # tail
-    set t [dev XLtail p lat_tail -2.49 -8.57]
-    foreach i {1 3 5 7} {via1 [col $t $i] -6.05}
-    foreach i {0 2 4 6 8} {via1 [col $t $i] -7.4}
-    hw m2 -6.05 -1.6 1.6
-    hw m2 -7.4 -2.08 2.08
-    hw m1 [g $t yt] -2.49 2.49 0.23
-    hw m1 [g $t yb] -2.49 2.49 0.23
-    foreach x {-2.49 2.49} {
-        vw m1 $x [g $t yb] [g $t yt] 0.23
-        via1 $x [g $t yb]; via2 $x [g $t yb]
-        vw m3 $x $b3 [g $t yb] 0.3
-        via2 $x $h2k; via2 $x $b3
+    # tail halves at the sides, cross-coupled PMOS in the middle
+    set tl [dev XL${v}taill p lat_tail -5.3 -7.67]
+    set tr [dev XL${v}tailr p lat_tail 2.24 -7.67 1]
+    foreach {d side} [list $tl x1 $tr x2] {
+        foreach i {1 3} {via1 [col $d $i] -5.3}
+        foreach i {0 2 4} {via1 [col $d $i] -6.4}
+        gates $d $side
+        set xo [g $d $side]
+        vw m1 $xo $x3 [g $d yb] 0.23
+        via1 $xo $x3
     }
-    via2 0 -7.4
+    foreach s {1 -1} {
+        set xt [expr {-$s * 3.77}]; set xv [expr {-$s * 2.8}]
+        hw m2 -5.3 [expr {-$s * 4.41}] [expr {-$s * 3.13}]
+        hw m2 -6.4 [expr {-$s * 4.89}] [expr {-$s * 2.65}]
+        via2 $xt -2.38; vw m3 $xt -5.3 -2.38 0.3; via2 $xt -5.3
+        via2 $xv -6.4; via2 $xv 0.2; via1 $xv 0.2; vw m3 $xv $hv 0.2 0.3; via2 $xv $hv
+    }
+    set cp(1) [dev XL${v}cpl p lat_cp -1.58 -6.32 0 topc 0]
+    set cp(-1) [dev XL${v}cpr p lat_cp 0 -6.32 1 topc 0]
+    rect nwell -5.565 -7.935 5.565 0.265
 
-    # cross-coupled PMOS, SR latch PMOS, clock inverter PMOS
-    set cp(1) [dev XLcpl p lat_cp -4.67 -7.22 0 botc 0]
-    set cp(-1) [dev XLcpr p lat_cp 3.09 -7.22 1 botc 0]
-    set sp1(1) [dev XLq1p p lat_nor_p -4.55 -13.67 0 topc 0]
-    set sp2(1) [dev XLq2p p lat_nor_p -2.97 -13.67 0 topc 0]
-    set ckp [dev XLckp p lat_ck_p -0.79 -14.17 0 topc 0]
-    set sp2(-1) [dev XLqb2p p lat_nor_p 1.39 -13.67 1 topc 0]
-    set sp1(-1) [dev XLqb1p p lat_nor_p 2.97 -13.67 1 topc 0]
-    rect nwell -4.935 -14.435 4.935 0.265
+    # cross-coupled NMOS under them, reset switches outside
+    set cn(1) [dev XL${v}cnl n lat_cn -1.58 -11.41 0 botc 0]
+    set cn(-1) [dev XL${v}cnr n lat_cn 0 -11.41 1 botc 0]
+    set rr(1) [dev XL${v}rrl n lat_reset -3.76 -10.41 0 botc 0]
+    set rx(1) [dev XL${v}rxl n lat_reset -5.34 -10.41 0 botc 0]
+    set rr(-1) [dev XL${v}rrr n lat_reset 2.18 -10.41 1 botc 0]
+    set rx(-1) [dev XL${v}rxr n lat_reset 3.76 -10.41 1 botc 0]
+    hw m2 $x3 -5.3 5.3
 
-    # SR latch NMOS, clock inverter NMOS
-    set sn1(1) [dev XLq1n n lat_nor_n -4.55 -17.71 0 botc 0]
-    set sn2(1) [dev XLq2n n lat_nor_n -2.97 -17.71 0 botc 0]
-    set ckn [dev XLckn n lat_ck_n -0.79 -18.06 0 botc 0]
-    set sn2(-1) [dev XLqb2n n lat_nor_n 1.39 -17.71 1 botc 0]
-    set sn1(-1) [dev XLqb1n n lat_nor_n 2.97 -17.71 1 botc 0]
+    # SR latch and clock inverter
+    set sp1(1) [dev XL${v}q1p p lat_nor_p -5.28 -17.21 0 topc 0]
+    set sp2(1) [dev XL${v}q2p p lat_nor_p -3.70 -17.21 0 topc 0]
+    set ckp(1) [dev XL${v}ckpl p lat_ck_p -1.58 -16.71 0 topc 0]
+    set ckp(-1) [dev XL${v}ckpr p lat_ck_p 0 -16.71 1 topc 0]
+    set sp2(-1) [dev XL${v}qb2p p lat_nor_p 2.12 -17.21 1 topc 0]
+    set sp1(-1) [dev XL${v}qb1p p lat_nor_p 3.70 -17.21 1 topc 0]
+    rect nwell -5.545 -17.475 5.545 -14.135
+    set sn1(1) [dev XL${v}q1n n lat_nor_n -5.28 -21.26 0 botc 0]
+    set sn2(1) [dev XL${v}q2n n lat_nor_n -3.70 -21.26 0 botc 0]
+    set ckn(1) [dev XL${v}cknl n lat_ck_n -1.58 -21.11 0 botc 0]
+    set ckn(-1) [dev XL${v}cknr n lat_ck_n 0 -21.11 1 botc 0]
+    set sn2(-1) [dev XL${v}qb2n n lat_nor_n 2.12 -21.26 1 botc 0]
+    set sn1(-1) [dev XL${v}qb1n n lat_nor_n 3.70 -21.26 1 botc 0]
 
-    # cross-coupled NMOS, reset switches
-    set cn(1) [dev XLcnl n lat_cn -5.34 -23.76 0 botc 0]
-    set rx(1) [dev XLrxl n lat_reset -3.16 -22.76 0 botc 0]
-    set rr(1) [dev XLrrl n lat_reset -1.58 -22.76 0 botc 0]
-    set rr(-1) [dev XLrrr n lat_reset 0 -22.76 1 botc 0]
-    set rx(-1) [dev XLrxr n lat_reset 1.58 -22.76 1 botc 0]
-    set cn(-1) [dev XLcnr n lat_cn 3.76 -23.76 1 botc 0]
+    # clock inverter in mirrored halves, clk joined under the SR gates
+    set yk -19.35
+    foreach s {1 -1} {
+        vw m1 [fin $ckn($s) 0] [g $ckn($s) yt] [g $ckp($s) yb] 0.23
+        up $ckp($s) 0 $hv 1; up $ckp($s) 1 $hk
+        down $ckn($s) 0 $b1 1; down $ckn($s) 1 $b3
+    }
+    hw m1 $yk [fin $ckn(1) 0] [fin $ckn(-1) 0] 0.23
+    via1 0 $yk h; via2 0 $yk
+    vw m3 0 $bottom $yk 0.3
+    hw m2 $hk -2.0 2.0
+    hw m2 $b3 -2.0 2.0
+    foreach x {-2.0 2.0} {via2 $x $x3; vw m3 $x $b3 $x3 0.3; via2 $x $hk; via2 $x $b3}
 
-    # clock inverter, clk spine, clkb tracks
-    vw m1 0 [g $ckn yt] [g $ckp yb] 0.23
-    via1 0 $ga; via2 0 $ga
-    vw m3 0 $bottom $ga 0.3
-    vw m1 [col $ckp 0] $h2v [g $ckp st] 0.23; via1 [col $ckp 0] $h2v
-    vw m1 [col $ckp 1] $h2k [g $ckp st] 0.23; via1 [col $ckp 1] $h2k
-    hw m2 $h2k -2.49 2.49
-    vw m1 [col $ckn 0] [g $ckn sb] $b1 0.23; via1 [col $ckn 0] $b1; mcon [col $ckn 0] [g $ckn y1]
-    vw m1 [col $ckn 1] [g $ckn sb] $b3 0.23; via1 [col $ckn 1] $b3
-    hw m2 $b3 -2.49 2.49
-
-    # vdda rail and spine, SR PMOS sources
+    # vdda rail, SR PMOS sources
     rect m1 -6.2 -0.2 6.2 0.6
     for {set x -4.0} {$x <= 4.01} {set x [expr {$x + 0.5}]} {mcon $x 0}
-    via1 0 0.2; via2 0 0.2
-    vw m3 0 $h2v 0.2 0.3
-    via2 0 $h2v
-    hw m2 $h2v -4.14 4.14
+    hw m2 $hv -4.87 4.87
+    foreach x {-5.6 5.6} {vw m3 $x -9.6 0.2 0.3; via2 $x 0.2; via1 $x 0.2}
 
-    # vss rail and spines, N1 sources
+    # vss rail and spines
     rect m1 -6.2 $bottom 6.2 [expr {$bottom + 0.55}]
-    set yr [expr {$bottom + 0.3}]
-    hw m2 $b1 -4.11 4.11
-    foreach x {-0.7 0.7} {via2 $x $b1; vw m3 $x $yr $b1 0.3; via2 $x $yr; via1 $x $yr}
-
-    # crossing tracks: h1 (cp gates), g (SR gates), b (cn gates)
-    hw m2 $h1a -3.88 5.75
-    hw m2 $h1b -5.75 3.88
-    hw m2 $gb -4.45 2.18
-    hw m2 $gc -2.18 4.45
-    hw m2 $b4 -4.55 5.75
-    hw m2 $b5 -5.75 4.55
+    hw m2 $c1 -4.49 4.49
+    hw m2 $b1 -4.87 4.87
+    foreach x {-3.6 3.6} {via2 $x $c1; via2 $x $b1; vw m3 $x $yr $c1 0.3; via2 $x $yr; via1 $x $yr}
 
     # each half, s = 1 left (xn rn q), s = -1 right (xp rp qb)
     foreach s {1 -1} {
-        set xr [expr {-$s * 5.75}]; set xx [expr {-$s * 5.1}]; set xq [expr {-$s * 4.45}]
-        set yh [expr {$s == 1 ? $h1b : $h1a}]
-        vw m3 $xr $c1 $yh 0.3
-        vw m3 $xx $c2 [expr {$s == 1 ? -1.505 : -1.105}] 0.3
-        vw m3 $xq $bottom $h2q 0.3
-        foreach y [list $yh $pkb $ga [expr {$s == 1 ? $b5 : $b4}] $c1] {via2 $xr $y}
-        foreach y [list $pka $c2] {via2 $xx $y}
-        foreach y [list $h2q [expr {$s == 1 ? $gb : $gc}] $b2] {via2 $xq $y}
+        set m [expr {-$s}]
+        set yx [expr {$s == 1 ? $yxn : $yxp}]
+        set xq [expr {$m * 4.45}]
 
-        # cp: gate up to h1, x and r down to the pocket tracks
+        # x: quad bar to cp source and rx drain
         set d $cp($s)
-        vw m1 [fin $d 0] [g $d yt] [expr {$s == 1 ? $h1a : $h1b}] 0.23
-        via1 [fin $d 0] [expr {$s == 1 ? $h1a : $h1b}]
-        vw m1 [col $d 0] $pka [g $d sb] 0.23; via1 [col $d 0] $pka
-        vw m1 [col $d 1] $pkb [g $d sb] 0.23; via1 [col $d 1] $pkb
-        hw m2 $pka $xx [col $d 0]
-        hw m2 $pkb $xr [col $d 1]
+        foreach {xx y} [list [col $d 0] -4.6 [col $rx($s) 0] -9.6] {
+            via2 $xx $yx; vw m3 $xx $y -1.3 0.3; via2 $xx $y
+        }
+        via1 [col $d 0] -4.6
+        via1 [col $rx($s) 0] -9.6
 
-        # SR PMOS: vdda, qm and q up to h2
+        # r: cp drain, cn drain, rr drain, SR gate
+        set xr [col $d 1]
+        via1 $xr -5.35; via2 $xr -5.35
+        vw m3 $xr $ga -5.35 0.3
+        via1 $xr -9.6; via2 $xr -9.6
+        via2 $xr [expr {$s == 1 ? $x2 : $x1}]
+        via2 $xr $ga
+        hw m2 -9.6 $xr [col $rr($s) 1]
+        via1 [col $rr($s) 1] -9.6
+
+        # cross-coupled gates: cp and cn of one side share a column
+        set xg [fin $d 0]
+        vw m1 $xg [g $cn($s) yt] [g $d yb] 0.23
+        set yg [expr {$s == 1 ? $x1 : $x2}]
+        via1 $xg $yg
+        hw m2 $yg $xg [expr {-$xr}]
+
+        # reset gates to clkb, sources to vss
+        foreach d [list $rr($s) $rx($s)] {vw m1 [fin $d 0] [g $d yt] $x3 0.23; via1 [fin $d 0] $x3}
+        down $cn($s) 0 $c1 1
+        down $rr($s) 0 $c1 1
+        down $rx($s) 1 $c1 1
+
+        # SR PMOS: vdda, qm and q up to h
         set a $sp1($s); set b $sp2($s)
-        vw m1 [col $a 0] [g $a st] $h2v 0.23; via1 [col $a 0] $h2v; mcon [col $a 0] [g $a y2]
-        vw m1 [col $a 1] [g $a st] $h2m 0.23; via1 [col $a 1] $h2m
-        vw m1 [col $b 0] [g $b st] $h2m 0.23; via1 [col $b 0] $h2m
-        hw m2 $h2m [col $a 1] [col $b 0]
-        vw m1 [col $b 1] [g $b st] $h2q 0.23; via1 [col $b 1] $h2q
-        hw m2 $h2q $xq [col $b 1]
+        up $a 0 $hv 1
+        up $a 1 $hm; up $b 0 $hm
+        hw m2 $hm [col $a 1] [col $b 0]
+        up $b 1 $hq
+        hw m2 $hq $xq [col $b 1]
 
         # SR gates through g
         set c $sn1($s); set e $sn2($s)
@@ -244,48 +258,38 @@ proc latch {} {
         via1 [fin $b 0] [expr {$s == 1 ? $gc : $gb}]
 
         # SR NMOS: vss and q down to b
-        vw m1 [col $c 0] [g $c sb] $b1 0.23; via1 [col $c 0] $b1 h; mcon [col $c 0] [g $c y1]
-        vw m1 [col $c 1] [g $c sb] $b2 0.23; via1 [col $c 1] $b2
-        vw m1 [col $e 0] [g $e sb] $b2 0.23; via1 [col $e 0] $b2
-        vw m1 [col $e 1] [g $e sb] $b1 0.23; via1 [col $e 1] $b1; mcon [col $e 1] [g $e y1]
+        down $c 0 $b1 1
+        down $c 1 $b2; down $e 0 $b2
+        down $e 1 $b1 1
         hw m2 $b2 $xq [col $e 0]
-
-        # cn and reset gates up to b
-        set d $cn($s)
-        set yg [expr {$s == 1 ? $b4 : $b5}]
-        vw m1 [fin $d 0] [g $d yt] $yg 0.23; via1 [fin $d 0] $yg
-        foreach d [list $rx($s) $rr($s)] {vw m1 [fin $d 0] [g $d yt] $b3 0.23; via1 [fin $d 0] $b3}
-
-        # cn, rx, rr: r and x down to c, vss to the rail
-        set d $cn($s)
-        vw m1 [col $d 0] [g $d sb] $yr 0.23; mcon [col $d 0] [g $d y1]
-        vw m1 [col $d 1] [g $d sb] $c1 0.23; via1 [col $d 1] $c1
-        set d $rx($s)
-        vw m1 [col $d 0] [g $d sb] $c2 0.23; via1 [col $d 0] $c2
-        vw m1 [col $d 1] [g $d sb] $yr 0.23; mcon [col $d 1] [g $d y1]
-        set d $rr($s)
-        vw m1 [col $d 0] [g $d sb] $c1 0.23; via1 [col $d 0] $c1
-        vw m1 [col $d 1] [g $d sb] $yr 0.23; mcon [col $d 1] [g $d y1]
-        hw m2 $c1 $xr [col $rr($s) 0]
-        hw m2 $c2 $xx [col $rx($s) 0]
+        vw m3 $xq $bottom $hq 0.3
+        foreach y [list $hq [expr {$s == 1 ? $gb : $gc}] $b2] {via2 $xq $y}
     }
+    hw m2 $gb -4.45 2.91
+    hw m2 $gc -2.91 4.45
 
-    # ports
-    foreach {name layer x y} [list inp m3 -3.69 0.9  inn m3 -1.57 0.9  clk m3 0 [expr {$bottom + 0.1}] \
-            q m3 -4.45 [expr {$bottom + 0.1}]  qb m3 4.45 [expr {$bottom + 0.1}]  vdda m1 -6.0 0.2  vss m1 -6.0 $yr] {
+    foreach {name layer x y} [list clk m3 0 [expr {$bottom + 0.1}] q m3 -4.45 [expr {$bottom + 0.1}] \
+            qb m3 4.45 [expr {$bottom + 0.1}]  vdda m1 -6.0 0.2  vss m1 -6.0 $yr] {
         box values [u $x] [u $y] [u $x] [u $y]
         label $name c $layer
+    }
+    foreach {name x} [list [expr {$v eq "a" ? "inp" : "inn"}] -4.04 [expr {$v eq "a" ? "inn" : "inp"}] -1.92] {
+        box values [u $x] [u 0.9] [u $x] [u 0.9]
+        label $name c m3
     }
 }
 
 proc preamp {} {
     cellname create preamp
     load preamp
-    set h1 -3.4
-    lassign {-7.5 -8.0 -8.5 -9.0 -9.5 -10.0} h2n h2p h2t h2s h2b h2f
-    lassign {-14.45 -14.95 -15.45 -15.95} h3c h3f h3b h3s
-    lassign {-20.4 -20.9 -21.4 -21.9} h4v h4b h4m h4f
-    set bottom -25.7
+    lassign {-3.3 -3.85 -4.35 -4.8 -5.05} h1 hsh yip yin yg1
+    lassign {-8.46 -8.96 -9.46 -9.96} mt mn mp mb
+    set yg2 -14.9
+    lassign {-15.5 -16.0 -16.5 -17.0} h2t h2s h2b h2f
+    lassign {-20.75 -21.25 -21.75 -22.25} h3c h3f h3b h3s
+    lassign {-26.7 -27.2 -27.7 -28.2} h4v h4b h4m h4f
+    set bottom -29.1
+    set yr [expr {$bottom + 0.3}]
 
     # output reset PMOS, outn left and outp right
     set rn [dev XPrstn p pre_rst -1.98 -2.81 0 topc 0]
@@ -295,98 +299,121 @@ proc preamp {} {
         via1 [col $d 1] -1.2; via2 [col $d 1] -1.2
         vw m1 [fin $d 0] $h1 [g $d yb] 0.23; via1 [fin $d 0] $h1
     }
-    hw m2 $h1 -4.1 1.19
+    hw m2 $h1 [fin $rn 0] [fin $rp 0]
     rect nwell -2.245 -3.075 2.245 0.265
 
-    # input quad, A B B A between dummies, inp on the outer units
-    set y0 -7.01
-    set dl [dev XPdl n pre_dummy -7.87 $y0 0 topc 0]
-    foreach {n x f} {0 -5.84 0  1 -2.92 0  2 0 1  3 2.92 1} {set q($n) [dev XPin$n n pre_in $x $y0 $f topc 0]}
-    set dr [dev XPdr n pre_dummy 5.84 $y0 1 topc 0]
-    set yc [expr {[g $q(0) yc] + 0.05}]
-    foreach d [list $dl $dr] {
-        foreach c {0 1} {vw m1 [col $d $c] [g $d st] [g $d y2] 0.23; mcon [col $d $c] [g $d y2]}
+    # input quad in two rows, A B over B A, A = inp and outn; drains meet in the channel between
+    set tl [dev XPinA1 n pre_in -2.92 -8.11 0 botc 0]
+    set tr [dev XPinB1 n pre_in 0 -8.11 1 botc 0]
+    set bl [dev XPinB2 n pre_in -3.81 -13.71 0 topc 0]
+    set br [dev XPinA2 n pre_in 0.89 -13.71 1 topc 0]
+    set dums {}
+    foreach {name x y f c} {XPd1 -4.95 -8.11 0 botc  XPd2 2.92 -8.11 1 botc  XPd3 -5.84 -13.71 0 topc  XPd4 3.81 -13.71 1 topc} {
+        lappend dums [dev $name n pre_dummy $x $y $f $c 0]
+    }
+    foreach d [lrange $dums 0 1] {
+        vw m1 [fin $d 0] [g $d yt] [g $d y2] 0.23; mcon [fin $d 0] [g $d y2]
+        foreach c {0 1} {vw m1 [col $d $c] [g $d y1] [g $d sb] 0.23; mcon [col $d $c] [g $d y1]}
+    }
+    foreach d [lrange $dums 2 3] {
         vw m1 [fin $d 0] [g $d y1] [g $d yb] 0.23; mcon [fin $d 0] [g $d y1]
+        foreach c {0 1} {vw m1 [col $d $c] [g $d st] [g $d y2] 0.23; mcon [col $d $c] [g $d y2]}
     }
-    foreach n {0 1 2 3} {
-        set d $q($n)
-        set outer [expr {$n == 0 || $n == 3}]
-        foreach c {0 2} {via1 [col $d $c] [expr {$yc - 0.5}]}
-        via1 [col $d 1] [expr {$outer ? $yc : $yc + 0.5}]
-        foreach f {0 1} {
-            set yg [expr {$outer ? $h2p : $h2n}]
-            vw m1 [fin $d $f] $yg [g $d yb] 0.23; via1 [fin $d $f] $yg
-        }
+    foreach {d yd} [list $tl $mn $tr $mp] {
+        down $d 0 $mt; down $d 2 $mt; down $d 1 $yd
+        foreach f {0 1} {vw m1 [fin $d $f] $yg1 [g $d yt] 0.23}
+        hw m1 $yg1 [fin $d 0] [fin $d 1] 0.23
     }
-    hw m2 $yc -4.54 4.54
-    hw m2 [expr {$yc + 0.5}] -4.54 4.54
-    hw m2 [expr {$yc - 0.5}] -5.43 5.43
-    via2 -0.97 $yc
-    via2 0.97 [expr {$yc + 0.5}]
-    foreach x {-0.97 0.97} {vw m3 $x [expr {$yc - 0.25}] 1.0 0.3}
-    foreach x {-3.0 3.0} {via2 $x [expr {$yc - 0.5}]; vw m3 $x $h2t [expr {$yc - 0.5}] 0.3; via2 $x $h2t}
-    hw m2 $h2n -2.405 2.405
-    hw m2 $h2p -4.825 4.825
-    via2 -1.9 $h2p; vw m3 -1.9 $bottom $h2p 0.3
-    via2 1.9 $h2n; vw m3 1.9 $bottom $h2n 0.3
+    foreach {d yd} [list $bl $mp $br $mn] {
+        up $d 0 $mb; up $d 2 $mb; up $d 1 $yd
+        foreach f {0 1} {vw m1 [fin $d $f] [g $d yb] $yg2 0.23}
+    }
+    hw m2 $mt -2.5 2.5
+    hw m2 $mn [col $tl 1] [col $br 1]
+    hw m2 $mp [col $bl 1] [col $tr 1]
+    hw m2 $mb -3.24 3.24
+    via2 -0.97 $mn; via2 0.97 $mp
+    foreach x {-0.97 0.97} {vw m3 $x $mp 1.0 0.3}
+    foreach x {-2.5 2.5} {
+        foreach y [list $mt $mb $h2t] {via2 $x $y}
+        vw m3 $x $h2t $mt 0.3
+    }
+
+    # inputs: inp to the upper left and lower right units, inn to the others, each
+    # between vss shields; clk crosses both on the centre line
+    vw m1 [col $tl 1] $yip $yg1 0.23; via1 [col $tl 1] $yip
+    vw m1 [col $tr 1] $yg1 $yin 0.23; via1 [col $tr 1] $yin
+    hw m2 $yip [col $tl 1] 7.4
+    hw m2 $yin -7.4 [col $tr 1]
+    hw m1 $yg2 -7.4 [fin $bl 1] 0.23
+    hw m1 $yg2 [fin $br 1] 7.4 0.23
+    foreach {x y} [list 7.4 $yip -7.4 $yin] {
+        via2 $x $y; vw m3 $x $bottom $y 0.3
+        via1 $x $yg2; via2 $x $yg2
+    }
+    hw m2 $hsh -8.1 8.1
+    foreach x {-8.1 -6.7 6.7 8.1} {
+        via2 $x $hsh; vw m3 $x $yr $hsh 0.3; via2 $x $yr; via1 $x $yr
+    }
+    foreach x {-6.7 6.7} {via2 $x $h2s}
 
     # tail halves, clock gating logic
-    set t1 [dev XPtail1 n pre_tail -1.58 -13.91 0 topc 0]
-    set t2 [dev XPtail2 n pre_tail 0 -13.91 1 topc 0]
-    set cbn [dev XPclkbn n pre_clkb_n 2.2 -12.41 0 topc 0]
-    set n1n [dev XPnor1n n pre_nor_n 4.38 -12.41 0 topc 0]
-    set n2n [dev XPnor2n n pre_nor_n 6.56 -12.41 0 topc 0]
-    set cbp [dev XPclkbp p pre_clkb_p 2.2 -18.86 0 botc 0]
-    set n1p [dev XPnor1p p pre_nor_p 4.38 -19.86 0 botc 0]
-    set n2p [dev XPnor2p p pre_nor_p 6.56 -19.86 0 botc 0]
+    set t1 [dev XPtail1 n pre_tail -1.58 -20.2 0 topc 0]
+    set t2 [dev XPtail2 n pre_tail 0 -20.2 1 topc 0]
+    set n2n [dev XPnor2n n pre_nor_n -3.78 -18.7 0 topc 0]
+    set cbn [dev XPclkbn n pre_clkb_n 2.2 -18.7 0 topc 0]
+    set n1n [dev XPnor1n n pre_nor_n 3.78 -18.7 0 topc 0]
+    set n2p [dev XPnor2p p pre_nor_p -3.78 -26.15 0 botc 0]
+    set cbp [dev XPclkbp p pre_clkb_p 2.2 -25.15 0 botc 0]
+    set n1p [dev XPnor1p p pre_nor_p 4.38 -26.15 0 botc 0]
     up $t1 1 $h2t; up $t2 1 $h2t
     up $t1 0 $h2s 1; up $t2 0 $h2s 1
     up $cbn 0 $h2s 1; up $cbn 1 $h2b
     up $n1n 0 $h2s 1; up $n1n 1 $h2f
-    up $n2n 0 $h2f; up $n2n 1 $h2s 1
-    hw m2 $h2t -3.0 3.0
-    hw m2 $h2s -5.0 [col $n2n 1]
+    up $n2n 0 $h2s 1; up $n2n 1 $h2f
+    hw m2 $h2t -2.5 2.5
+    hw m2 $h2s -6.7 6.7
     hw m2 $h2b [col $cbn 1] 3.9
-    hw m2 $h2f [col $n1n 1] [col $n2n 0]
+    hw m2 $h2f [col $n2n 1] 5.6
     down $cbp 0 $h4v 1; down $cbp 1 $h4b
     down $n1p 0 $h4v 1; down $n1p 1 $h4m
     down $n2p 0 $h4m; down $n2p 1 $h4f
     hw m2 $h4v [col $cbp 0] [col $n1p 0]
     hw m2 $h4b [col $cbp 1] 3.9
-    hw m2 $h4m [col $n1p 1] [col $n2p 0]
-    hw m2 $h4f 6.2 [col $n2p 1]
-    rect nwell 1.935 -20.125 8.405 -16.285
+    hw m2 $h4m [col $n2p 0] [col $n1p 1]
+    hw m2 $h4f [col $n2p 1] 5.6
+    rect nwell -4.045 -26.415 6.225 -22.575
 
     # gate columns through h3
     foreach {dn dp y} [list $cbn $cbp $h3c  $n1n $n1p $h3b  $n2n $n2p $h3s] {
-        vw m1 [fin $dn 0] [g $dp yt] [g $dn yb] 0.23; via1 [fin $dn 0] $y
+        vw m1 [fin $dn 0] $y [g $dn yb] 0.23; via1 [fin $dn 0] $y
+        vw m1 [fin $dp 0] [g $dp yt] $y 0.23; via1 [fin $dp 0] $y
     }
     vw m1 [fin $t1 0] $h3c [g $t1 yb] 0.23; via1 [fin $t1 0] $h3c
     vw m1 [fin $t2 0] $h3f [g $t2 yb] 0.23; via1 [fin $t2 0] $h3f
-    hw m2 $h3c -4.1 [fin $cbn 0]
-    hw m2 $h3f [fin $t2 0] 6.2
-    hw m2 $h3b 3.9 [fin $n1n 0]
-    hw m2 $h3s [fin $n2n 0] 8.0
+    hw m2 $h3c [fin $t1 0] [fin $cbn 0]
+    hw m2 $h3f [fin $t2 0] 5.6
+    hw m2 $h3b 3.9 [fin $n1p 0]
+    hw m2 $h3s -4.9 [fin $n2n 0]
 
-    # spines: clk, clkb, clk_fast, slow, vdda, vss
-    vw m3 -4.1 $bottom $h1 0.3
-    foreach y [list $h1 $h3c] {via2 -4.1 $y}
+    # spines: clk down the centre, clkb, clk_fast, slow, vdda
+    via1 0 $h1; via2 0 $h1
+    vw m3 0 $bottom $h1 0.3
+    via2 0 $h3c
     vw m3 3.9 $h4b $h2b 0.3
     foreach y [list $h2b $h3b $h4b] {via2 3.9 $y}
-    vw m3 6.2 $h4f $h2f 0.3
-    foreach y [list $h2f $h3f $h4f] {via2 6.2 $y}
-    vw m3 8.0 $bottom $h3s 0.3; via2 8.0 $h3s
+    vw m3 5.6 $h4f $h2f 0.3
+    foreach y [list $h2f $h3f $h4f] {via2 5.6 $y}
+    vw m3 -4.9 $bottom $h3s 0.3; via2 -4.9 $h3s
     vw m3 4.6 $h4v 0.2 0.3; via2 4.6 $h4v; via2 4.6 0.2; via1 4.6 0.2
-    set yr [expr {$bottom + 0.3}]
-    vw m3 -5.0 $yr $h2s 0.3; via2 -5.0 $h2s; via2 -5.0 $yr; via1 -5.0 $yr
 
     # rails
     rect m1 -8.4 -0.2 8.4 0.6
     foreach x {-1.7 -0.6 0.6 1.7} {mcon $x 0}
     rect m1 -8.4 $bottom 8.4 [expr {$bottom + 0.55}]
 
-    foreach {name layer x y} [list outn m3 -0.97 0.9  outp m3 0.97 0.9  inp m3 -1.9 [expr {$bottom + 0.1}]  inn m3 1.9 [expr {$bottom + 0.1}] \
-            clk m3 -4.1 [expr {$bottom + 0.1}]  slow m3 8.0 [expr {$bottom + 0.1}]  vdda m1 -8.0 0.2  vss m1 -8.0 $yr] {
+    foreach {name layer x y} [list outn m3 -0.97 0.9  outp m3 0.97 0.9  inp m3 7.4 [expr {$bottom + 0.1}]  inn m3 -7.4 [expr {$bottom + 0.1}] \
+            clk m3 0 [expr {$bottom + 0.1}]  slow m3 -4.9 [expr {$bottom + 0.1}]  vdda m1 -8.0 0.2  vss m1 -8.0 $yr] {
         box values [u $x] [u $y] [u $x] [u $y]
         label $name c $layer
     }
@@ -399,14 +426,14 @@ proc bars {d cols y x} {
     hw m2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     via2 $x $y
 }
-# gate of a multi-finger device: pad rows joined on the left guard ring
-proc gates {d} {
+# gate of a multi-finger device: pad rows joined on one guard ring side
+proc gates {d {side x1}} {
     set n [llength [dict get $d fingers]]
     set top {}; set bot {}
     for {set i 0} {$i < $n} {incr i} {
         if {$n > 1 && $i % 2} {lappend top [fin $d $i]} else {lappend bot [fin $d $i]}
     }
-    set x1 [g $d x1]
+    set x1 [g $d $side]
     if {$n > 1} {
         hw m1 [g $d yt] $x1 [lindex $top end] 0.23
         hw m1 [g $d yb] $x1 [lindex $bot end] 0.23
@@ -474,13 +501,15 @@ proc driver {} {
 proc bank {} {
     cellname create bank
     load bank
+    set bottom -29.1
 
     # one row in threshold order, each interpolating latch between its two preamplifiers
     set x 0
-    foreach n {Ld0 P0 L0 L1 L2 P1 L3 L4 P2 L5 L6 P3 Ld3} {
-        set kind [expr {[string match P* $n] ? "preamp" : "latch"}]
+    foreach {n kind} {Ld0 latch_a P0 preamp L0 latch_b L1 latch_a L2 latch_b P1 preamp L3 latch_a
+                      L4 latch_b P2 preamp L5 latch_a L6 latch_b P3 preamp Ld3 latch_a} {
         set w [expr {$kind eq "preamp" ? 16.8 : 12.4}]
         set cx($n) [expr {$x + $w / 2.}]
+        set cell($n) $kind
         set left($n) $x
         set x [expr {$x + $w}]
         set right($n) $x
@@ -490,84 +519,86 @@ proc bank {} {
     }
     set width $x
 
-    # output bus: p outputs on one line, n outputs on the next, vdda shields outside
+    # output bus: p outputs on the lower line, n outputs on the upper one
     # Every piece spans one preamplifier and two latches and every drop crosses both
     # lines, so the compared nets see the same wire.
-    lassign {1.8 2.6 3.4 4.2} ys yp yn yt
+    lassign {2.0 3.6} yp yn
     foreach n [array names cx] {
-        if {[string match P* $n]} {
-            set drops [list [expr {$cx($n) + 0.97}] $yp [expr {$cx($n) - 0.97}] $yn]
-        } else {
-            set drops {}
-            foreach d {-3.69 3.69} {lappend drops [expr {$cx($n) + $d}] $yp}
-            foreach d {-1.57 1.57} {lappend drops [expr {$cx($n) + $d}] $yn}
+        set c $cx($n)
+        switch $cell($n) {
+            preamp  {set drops [list [expr {$c + 0.97}] $yp [expr {$c - 0.97}] $yn]}
+            latch_a {set drops [list [expr {$c - 4.04}] $yp [expr {$c + 4.04}] $yp [expr {$c - 1.92}] $yn [expr {$c + 1.92}] $yn]}
+            latch_b {set drops [list [expr {$c - 1.92}] $yp [expr {$c + 1.92}] $yp [expr {$c - 4.04}] $yn [expr {$c + 4.04}] $yn]}
         }
-        foreach {xd y} $drops {vw m3 $xd 0.9 3.8 0.3; via3 $xd $y}
+        foreach {xd y} $drops {vw m3 $xd 0.9 3.9 0.3; via3 $xd $y}
     }
     foreach {y cells} [list $yp {Ld0 L0} $yp {L1 P1} $yp {L3 P2} $yp {L5 P3} $yp {Ld3 Ld3} \
                             $yn {Ld0 Ld0} $yn {P0 L1} $yn {L2 L3} $yn {L4 L5} $yn {L6 Ld3}] {
         lassign $cells a b
-        hw m4 $y [expr {$left($a) + 0.5}] [expr {$right($b) - 0.5}] 0.4
+        hw m4 $y [expr {$left($a) + 0.5}] [expr {$right($b) - 0.5}] 0.3
     }
-    foreach x [list [expr {$cx(Ld0) - 1.57}] [expr {$cx(Ld0) + 1.57}] [expr {$cx(Ld3) - 3.69}] [expr {$cx(Ld3) + 3.69}]] {
+
+    # dummy latch inputs on vdda: the n input of the first, the p input of the last
+    foreach x [list [expr {$cx(Ld0) - 1.92}] [expr {$cx(Ld0) + 1.92}] [expr {$cx(Ld3) - 4.04}] [expr {$cx(Ld3) + 4.04}]] {
         via2 $x 0.2; via1 $x 0.2
     }
-    foreach y [list $ys $yt] {hw m4 $y -1.5 [expr {$width + 1.5}] 0.4}
 
     # clock, mode and input lines under the row
-    lassign {-26.5 -27.3 -28.1 -28.7} ylc ypc ysl ypin
+    lassign {-29.9 -30.7 -31.5 -32.1} ylc ypc ysl ypin
     hw m4 $ylc $cx(Ld0) $cx(Ld3) 0.5
-    hw m4 $ypc [expr {$cx(P0) - 4.1}] [expr {$cx(P3) - 4.1}] 0.5
-    hw m4 $ysl [expr {$cx(P0) + 8.0}] [expr {$cx(P3) + 8.0}] 0.4
-    foreach n {Ld0 L0 L1 L2 L3 L4 L5 L6 Ld3} {vw m3 $cx($n) $ylc -25.6 0.3; via3 $cx($n) $ylc}
+    hw m4 $ypc $cx(P0) $cx(P3) 0.5
+    hw m4 $ysl [expr {$cx(P0) - 4.9}] [expr {$cx(P3) - 4.9}] 0.4
+    foreach n {Ld0 L0 L1 L2 L3 L4 L5 L6 Ld3} {vw m3 $cx($n) $ylc $bottom 0.3; via3 $cx($n) $ylc}
     set i 0
     foreach n {P0 P1 P2 P3} {
         set c $cx($n)
-        vw m3 [expr {$c - 4.1}] $ypc -25.6 0.3; via3 [expr {$c - 4.1}] $ypc
-        vw m3 [expr {$c + 8.0}] $ysl -25.6 0.3; via3 [expr {$c + 8.0}] $ysl
-        foreach {d name} [list -1.9 inp$i 1.9 inn$i] {port [expr {$c + $d}] $ypin $name}
+        vw m3 $c $ypc $bottom 0.3; via3 $c $ypc
+        vw m3 [expr {$c - 4.9}] $ysl $bottom 0.3; via3 [expr {$c - 4.9}] $ysl
+        foreach {d name} [list 7.4 inp$i -7.4 inn$i] {port [expr {$c + $d}] $ypin $name $bottom}
         incr i
     }
     set k 0
-    foreach n {L0 L1 L2 L3 L4 L5 L6} {port [expr {$cx($n) - 4.45}] $ypin dec$k; incr k}
+    foreach n {L0 L1 L2 L3 L4 L5 L6} {port [expr {$cx($n) - 4.45}] $ypin dec$k $bottom; incr k}
 
     # clock drivers under the middle latch, lclk straight up into its clock spine
     set xd $cx(L3)
-    set yd -29.6
+    set yd -33.9
     box values [u $xd] [u $yd] [u $xd] [u $yd]
     getcell driver child 0 0
     identify Xdrv
     vw m3 $xd $ylc [expr {$yd + 1.0}] 0.3
     vw m3 [expr {$xd - 2.2}] $ypc [expr {$yd + 1.0}] 0.3; via3 [expr {$xd - 2.2}] $ypc
     port [expr {$xd - 1.0}] $ypin clk [expr {$yd + 1.0}]
-    foreach dx {-9.0 7.3} {
+    set yr [expr {$bottom + 0.3}]
+    foreach dx {-3.6 2.2} {
         set xs [expr {$xd + $dx}]
-        vw m3 $xs [expr {$yd + 0.1}] -25.4 0.3
-        foreach y [list [expr {$yd + 0.1}] -25.4] {via2 $xs $y; via1 $xs $y}
+        vw m3 $xs [expr {$yd + 0.1}] $yr 0.3
+        via2 $xs [expr {$yd + 0.1}]; via1 $xs [expr {$yd + 0.1}]
     }
+    via2 [expr {$xd + 2.2}] $yr; via1 [expr {$xd + 2.2}] $yr
 
-    # supplies: vdda straps at the row ends feed the shields and the line under the drivers
+    # supplies: vdda straps at the row ends feed the line under the drivers
     set yv [expr {$yd - 12.75}]
     rect m1 -1.6 -0.2 0 0.6
     rect m1 $width -0.2 [expr {$width + 1.6}] 0.6
     hw m4 $yv -1.5 [expr {$width + 1.5}] 1.2
     foreach xs [list -1.0 [expr {$width + 1.0}]] {
-        vw m3 $xs $yv $yt 1.0
-        via1 $xs 0.2; via2 $xs 0.2
-        foreach y [list $ys $yt $yv] {via3 $xs $y}
+        vw m3 $xs $yv 0.5 1.0
+        via1 $xs 0.2; via2 $xs 0.2; via3 $xs $yv
     }
     foreach dx {-8.23 -3.71 3.03 6.07} {via3 [expr {$xd + $dx}] $yv}
     box values [u 0] [u $yv] [u 0] [u $yv]
     label vdda c m4
-    pad m1 [expr {$cx(L3) + 5.0}] -25.4 0.3 0.3
-    box values [u [expr {$cx(L3) + 5.0}]] [u -25.4] [u [expr {$cx(L3) + 5.0}]] [u -25.4]
+    set xs [expr {$cx(L3) + 5.0}]
+    pad m1 $xs $yr 0.3 0.3
+    box values [u $xs] [u $yr] [u $xs] [u $yr]
     label vss c m1
-    box values [u [expr {$cx(P0) + 8.0}]] [u $ysl] [u [expr {$cx(P0) + 8.0}]] [u $ysl]
+    box values [u [expr {$cx(P0) - 4.9}]] [u $ysl] [u [expr {$cx(P0) - 4.9}]] [u $ysl]
     label slow c m4
 }
 
-# bank port: an m3 stub from the cell above down to y, labelled
-proc port {x y name {ytop -25.6}} {
+# bank port: an m3 stub from ytop down to y, labelled
+proc port {x y name ytop} {
     vw m3 $x $y $ytop 0.3
     pad m3 $x $y 0.3 0.4
     box values [u $x] [u $y] [u $x] [u $y]
@@ -576,7 +607,8 @@ proc port {x y name {ytop -25.6}} {
 
 file mkdir build/layout
 cd build/layout
-latch
+latch a
+latch b
 preamp
 driver
 bank
