@@ -41,6 +41,7 @@ proc rect {layer x1 y1 x2 y2} {
 proc pad {layer x y w h} {rect $layer [expr {$x-$w/2.}] [expr {$y-$h/2.}] [expr {$x+$w/2.}] [expr {$y+$h/2.}]}
 proc hw {layer y x1 x2 {w 0.26}} {rect $layer $x1 [expr {$y-$w/2.}] $x2 [expr {$y+$w/2.}]}
 proc vw {layer x y1 y2 {w 0.26}} {rect $layer [expr {$x-$w/2.}] $y1 [expr {$x+$w/2.}] $y2}
+
 # via1: m1 runs vertically (v) or horizontally (h) through it
 proc via1 {x y {m1 v}} {
     if {$m1 eq "v"} {pad m1 $x $y 0.26 0.32; pad m2 $x $y 0.32 0.26} else {pad m1 $x $y 0.32 0.26; pad m2 $x $y 0.26 0.32}
@@ -50,9 +51,10 @@ proc via2 {x y} {pad m2 $x $y 0.37 0.37; pad m3 $x $y 0.33 0.33; pad via2 $x $y 
 proc via3 {x y} {pad m3 $x $y 0.38 0.38; pad m4 $x $y 0.33 0.33; pad via3 $x $y 0.32 0.32}
 proc mcon {x y} {pad li $x $y 0.35 0.17; pad m1 $x $y 0.23 0.29; pad mcon $x $y 0.17 0.17}
 
-# kit transistor, guard ring centre line lower left at x y;
-# returns its columns, fingers, poly contact rows and strip ends
-# place a kit transistor with its guard ring centre line lower left at x y
+# kit transistor, guard ring centre line lower left at x y, flipped left to right if asked
+# The dict gives the diffusion columns, fingers, poly contact rows (yb yt) and strip ends
+# (sb st). Instance names must be unique over all cells, because gencell edits an
+# existing instance of the same name instead of adding one.
 proc dev {name type key x y {flip 0} args} {
     lassign $::size($key) w l nf
     box values [u $x] [u $y] [u $x] [u $y]
@@ -60,6 +62,7 @@ proc dev {name type key x y {flip 0} args} {
     if {$flip} {select cell $name; sideways; select clear}
     lassign [instance list abutment $name] x1 y1 x2 y2
     foreach v {x1 y1 x2 y2} {set $v [expr {[set $v] / 200.0}]}
+    # the outer columns sit 0.57 um inside the ring
     set pitch [expr {($x2 - $x1 - 1.14) / $nf}]
     set cols {}
     set fingers {}
@@ -73,9 +76,11 @@ proc dev {name type key x y {flip 0} args} {
     return [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 cols $cols fingers $fingers \
         yb [expr {$yc + $pb}] yt [expr {$yc + $pt}] sb [expr {$yc - $w / 2.}] st [expr {$yc + $w / 2.}] yc $yc]
 }
+
 proc col {d i} {lindex [dict get $d cols] $i}
 proc fin {d i} {lindex [dict get $d fingers] $i}
 proc g {d k} {dict get $d $k}
+
 # strip of column c up or down to a track at y, tapping the guard ring if asked
 proc up {d c y {tap 0}} {
     vw m1 [col $d $c] [g $d st] $y 0.23; via1 [col $d $c] $y
@@ -85,7 +90,8 @@ proc down {d c y {tap 0}} {
     vw m1 [col $d $c] $y [g $d sb] 0.23; via1 [col $d $c] $y
     if {$tap} {mcon [col $d $c] [g $d y1]}
 }
-# polycont rows of a placed device, in its own frame
+
+# poly contact rows of a placed device, in its own frame
 proc padrows {name} {
     set c [instance list celldef $name]
     pushstack $c
@@ -103,7 +109,7 @@ proc latch {v} {
     cellname create latch_$v
     load latch_$v
     lassign {-6.75 -7.25 -8.05} x1 x2 x3
-    lassign {-11.8} c1
+    set c1 -11.8
     lassign {-12.35 -12.85 -13.35 -13.85} hv hm hq hk
     lassign {-18.25 -17.75 -18.75} ga gb gc
     lassign {-22.0 -22.5 -23.05} b1 b2 b3
@@ -196,6 +202,8 @@ proc latch {v} {
     rect m1 -6.2 -0.2 6.2 0.6
     for {set x -4.0} {$x <= 4.01} {set x [expr {$x + 0.5}]} {mcon $x 0}
     hw m2 $hv -4.87 4.87
+
+    # vdda shields at the cell edges keep the neighbouring latch's x drops off xn and xp
     foreach x {-5.6 5.6} {vw m3 $x -9.6 0.2 0.3; via2 $x 0.2; via1 $x 0.2}
 
     # vss rail and spines
