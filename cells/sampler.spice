@@ -10,28 +10,48 @@ XMin1p hold sample vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XMin2n track hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMin2p track hold vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* boost capacitor, 400 fF
-* about eight times the gate node load, so the switch sees Vgs near 0.9 vdda
-XCboost boost_top boost_bot sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* late release of the bottom plate
+* late falls about 0.15 ns after track rises, slowed by the 34 fF load
+XMin3n late track vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMin3p late track vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCdelay late vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* boost capacitor, 660 fF
+* about eight times the load on the gate and top nodes, so the switch sees Vgs near 0.88 vdda
+XCboost boost_top boost_bot sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * recharge during hold
 * the PMOS bodies sit on boost_top, the highest node, and share one n-well
 XMbot boost_bot hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcharge vdda gate boost_top boost_top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* gate pull-down, cascoded
-* The gate reaches vin + vdd. The cascode, its gate on vdda, keeps both devices below 1.8 V Vds.
-XMdown2 gate vdda mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bottom plate held through the start of track
+* While the boost PMOS charges the gate node, the bottom plate must not float, or the
+* capacitor is pulled below ground and the devices on boost_bot and pgate see vdd plus
+* that dip. Mkeep carries the gate charging current, up to 0.7 mA at ff.
+XMkeep boost_bot late vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* gate pull-down, two cascodes
+* The gate reaches vin + 0.88 vdd, 3.3 V at ff with a 1.5 V input. Mdown3 takes its gate
+* from boost_top, which equals the gate in track and vdda in hold, so upper stays a
+* threshold below the gate and Mdown2 holds the rest. A single cascode on vdda leaves
+* vin + 0.88 vdd - vdd + Vt across itself, 2 V at ss.
+XMdown3 gate boost_top upper vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMdown2 upper vdda mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMdown1 mid hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * boost PMOS and its gate drive, small except the boost PMOS
+* Mshield, its gate on vss, keeps Mpre's gate overlap off pgate and its drain a threshold
+* above ground, so the kick from track and any dip of pgate below ground stay off Mpre.
 XMon gate pgate boost_top boost_top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpre pgate track vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpre shield track vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMshield pgate vss shield vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMstart pgate track boost_bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfollow pgate gate boost_bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost capacitor follows vin during track
-XMin vin gate boost_bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide, so the bottom plate reaches vin soon after Mkeep lets go
+XMin vin gate boost_bot vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * switches, one per top plate, under 200 Ohm at ss
 XMsw0 top0 gate vin vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
