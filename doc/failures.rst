@@ -31,10 +31,39 @@ A stronger boost-capacitor discharge cut SFDR
    Widening the discharge device of the boost capacitor from 2 to 6 um, tried against a gate
    overstress at over-range inputs, lowered SFDR at ss from 76.7 to 66.7 dB and at ff from 84 to
    70.8 dB. The switch then turns off as the boost capacitor collapses, which depends on the
-   input. The device was returned to 2 um. The overstress itself is still open: with 0.6 V a side
-   beyond the common mode at ff, the boost PMOS devices see up to 2.16 V for a few tens of
-   picoseconds at the hold edge. Driving the boost PMOS gate from the boosted node is the likely
-   fix.
+   input. The device was returned to 2 um.
+
+Overstress at the start of track
+   With each input 0.6 V from the common mode, ``sampler_stress`` read 2.33 V at tt and 2.56 V at
+   ff on the first sampler. The largest stress was not on the boost PMOS at the hold edge but at
+   the start of track: the bottom plate of the boost capacitor floated while the boost PMOS charged
+   the switch gate, dipped to -0.6 V at ff, and put 2.58 V across the start and precharge devices.
+   A keeper (``XMkeep``) now holds the bottom plate on vss until a delayed copy of the track signal
+   releases it, and a PMOS cascode with its gate on vss shields the precharge device.
+
+Pull-down cascode over 1.98 V
+   With a 1.5 V input the single gate pull-down cascode carried 1.99 V steadily at ss and 2.2 V at
+   the sampling edge, because the switch gate sits at vin + 0.88 vdd. A second cascode
+   (``XMdown3``), its gate on the boosted node, now splits that voltage.
+
+Slow tracking after the stress fixes
+   The held bottom plate delays the start of tracking, and the cascode nodes are charged from the
+   switch gate every cycle. The first full version left a 23 mV hold error at ss and 85 C. The
+   input-side device was widened from 2 to 6 um and the boost capacitor raised from 400 to 660 fF,
+   which gives 13.1 mV there (``sampler_stress`` at ss with ``temp = 85``) and 5.8 mV at the
+   sign-off ss corner.
+
+Rail overshoot at ff
+   At ff the clock edges of every CMOS stage in the sampler overshoot the 1.98 V rail by 15 to
+   70 mV for a few tens of picoseconds, so ``max_stress_v`` reads 2.05 V there even on the input
+   inverters. The row stays open in ``signoff/pending`` with its figure.
+
+Trials that did not work
+   A short start pulse to ground stalled the boost PMOS gate near 1.3 V, tying that gate to the
+   input instead of the bottom plate bootstrapped too slowly at 1.5 V input (160 mV error at ss),
+   and a PMOS start device could not pull the gate below its threshold at ss, so the sampler never
+   turned on. Trapezoidal integration rang by 0.1 V on the lightly loaded delayed-track node and
+   read as overstress, so ``sampler_stress`` integrates with Gear.
 
 Converter testbench
 -------------------
@@ -86,6 +115,61 @@ Testbench faults met on the way
    could not pass a vector element to ``alterparam``. ``bank_delay`` would have left ``dec0`` at 1
    after the coarse set, so the first fine case would not have toggled. A clearing cycle at -1 V
    now precedes each set.
+
+Offset testbench started from a balanced set-reset latch
+   At tt the exact threshold search gave every threshold about -1.4 mV, and the ends down to
+   -2.8 mV, while ss read zero. The operating point solved each NOR set-reset latch at its
+   balanced point, q and qb both at 0.87 V, so every first decision started from a metastable
+   latch. ``bank_offset`` now starts each latch at 0 with ``.ic``. With the latches at 0 or at
+   vdd the schematic reads the same thresholds (within the 0.06 mV step of the search), so the
+   decision has no memory of the previous one.
+
+End latches on the schematic
+   Without mismatch at ss, fine thresholds 1 and 7 sit -0.72 and +0.72 mV off while the other
+   twelve read zero (``bank_offset`` exact search at ss, schematic). The dummy latch on the free
+   output of P0 and P3 always decides the same way, so its kickback on that output differs from
+   the kickback of the interpolating neighbour on the other output. Tying the dummy's free input to
+   vss gave -2.3 mV and an unclocked dummy +2.9 mV, so the clocked dummy with its free input on
+   vdda was kept.
+
+Drawn bank
+----------
+
+Generator and placement slips
+   Magic's generator rewrote an existing instance when a device name repeated across cells, so
+   instance names are unique per cell. ``load`` picked up stale cells from an earlier run, so the
+   script creates its cells with ``cellname create`` and the make rule clears ``build/layout``.
+   ``getcell`` placed a cell's lower-left corner rather than its origin at the box, which
+   ``getcell ... child 0 0`` fixes. Guard rings of unequal height that partly overlapped between
+   subcells, adjacent n-wells under 1.27 um apart and a lone poly contact pad under the metal1
+   minimum area were each cleared in the script.
+
+Unbalanced compared nets in the first cut
+   An ABBA quad puts one input on the outer units and the other on the inner ones, so in the first
+   cut every outn net was 0.87 fF heavier than its outp partner. The row now alternates two latch
+   variants with the input roles swapped, and the preamplifier quad is mirrored in two rows. The
+   compared nets now match within 0.047 fF (outp always the heavier). The preamplifier inputs were
+   also kicked unequally by the clocks (inn 1.8 fF to pclk, inp 1.0 fF to the fast-mode clock), so
+   they now run between vss shields with the clock down the centre line. One of those shields was
+   first tied to vss only through the substrate, which LVS found.
+
+Extracted bank too slow at ss (case C1)
+   The first cut had xn and rn as 20 um spines of 10 to 12 fF. A compact latch with the
+   cross-coupled pair at its centre halved that, but the extracted bank still decides in 1.75 to
+   2.15 ns at ss and -40 C against 1.5 ns, and 7 of the 28 cases do not decide at all. Removing
+   extracted capacitors from the netlist showed the share of each: all of them 1.15 ns, the
+   latch-internal ones alone 0.35 ns (xn and xp 6.3 fF, rn and rp 6.8 fF, top 13 fF), the
+   preamplifier outputs and the clocks about 0.07 ns each. At ss the PMOS threshold is about 1 V,
+   so the input pair engages only after the preamplifier outputs have fallen by about 1.1 V, and
+   the cross-coupled PMOS conducts only once xn rises past 1 V.
+
+Systematic offsets of the extracted bank
+   Without mismatch the extracted bank reads up to 7.8 mV at the end latches (coarse 1 -7.8 and
+   coarse 7 +5.9 mV at tt, fine 7 +7.2 mV at ss) and -1.3 to -3.1 mV at latches L3 and L5 at tt,
+   although the compared nets match within 0.05 fF. The end latches sit beside the dummies, whose
+   one-sided decisions couple into the neighbouring nets every cycle. L1, the interpolating latch
+   nearest the left end, reads zero. These offsets exceed the 2 mV overdrive of ``bank_delay``,
+   which is why its end cases do not decide at any corner.
 
 Conversion logic
 ----------------
