@@ -116,6 +116,10 @@ proc latch {v} {
     set bottom -29.1
     set yr [expr {$bottom + 0.3}]
 
+    # Internal nodes run in minimum-width metal 2, which widens the gaps between the
+    # interleaved bars and cuts the coupling from xn and xp to top and to each other.
+    set wn 0.14
+
     # input quad, A B B A
     foreach {n x f} {0 -4.24 0  1 -2.12 0  2 0 1  3 2.12 1} {set q($n) [dev XL${v}in$n p lat_in $x -3.41 $f]}
     foreach n {0 1 2 3} {
@@ -134,9 +138,9 @@ proc latch {v} {
     }
     # drain bars between two source bars; the outer drains are xn in variant a
     lassign [expr {$v eq "a" ? {-1.46 -1.92} : {-1.92 -1.46}}] yxn yxp
-    hw m2 $yxn -4.77 3.34
-    hw m2 $yxp -3.34 4.77
-    foreach y {-1.0 -2.38} {hw m2 $y -3.83 3.83}
+    hw m2 $yxn -4.77 3.34 $wn
+    hw m2 $yxp -3.34 4.77 $wn
+    foreach y {-1.0 -2.38} {hw m2 $y -3.83 3.83 $wn}
 
     # tail halves at the sides, cross-coupled PMOS in the middle
     set tl [dev XL${v}taill p lat_tail -5.3 -7.67]
@@ -167,7 +171,7 @@ proc latch {v} {
     set rx(1) [dev XL${v}rxl n lat_reset -5.34 -10.41 0 botc 0]
     set rr(-1) [dev XL${v}rrr n lat_reset 2.18 -10.41 1 botc 0]
     set rx(-1) [dev XL${v}rxr n lat_reset 3.76 -10.41 1 botc 0]
-    hw m2 $x3 -5.3 5.3
+    hw m2 $x3 -5.3 5.3 $wn
 
     # SR latch and clock inverter
     set sp1(1) [dev XL${v}q1p p lat_nor_p -5.28 -17.21 0 topc 0]
@@ -194,8 +198,8 @@ proc latch {v} {
     hw m1 $yk [fin $ckn(1) 0] [fin $ckn(-1) 0] 0.23
     via1 0 $yk h; via2 0 $yk
     vw m3 0 $bottom $yk 0.3
-    hw m2 $hk -2.0 2.0
-    hw m2 $b3 -2.0 2.0
+    hw m2 $hk -2.0 2.0 $wn
+    hw m2 $b3 -2.0 2.0 $wn
     foreach x {-2.0 2.0} {via2 $x $x3; vw m3 $x $b3 $x3 0.3; via2 $x $hk; via2 $x $b3}
 
     # vdda rail, SR PMOS sources
@@ -233,7 +237,7 @@ proc latch {v} {
         via1 $xr -9.6; via2 $xr -9.6
         via2 $xr [expr {$s == 1 ? $x2 : $x1}]
         via2 $xr $ga
-        hw m2 -9.6 $xr [col $rr($s) 1]
+        hw m2 -9.6 $xr [col $rr($s) 1] $wn
         via1 [col $rr($s) 1] -9.6
 
         # cross-coupled gates: cp and cn of one side share a column
@@ -241,7 +245,7 @@ proc latch {v} {
         vw m1 $xg [g $cn($s) yt] [g $d yb] 0.23
         set yg [expr {$s == 1 ? $x1 : $x2}]
         via1 $xg $yg
-        hw m2 $yg $xg [expr {-$xr}]
+        hw m2 $yg $xg [expr {-$xr}] $wn
 
         # reset gates to clkb, sources to vss
         foreach d [list $rr($s) $rx($s)] {vw m1 [fin $d 0] [g $d yt] $x3 0.23; via1 [fin $d 0] $x3}
@@ -262,7 +266,7 @@ proc latch {v} {
         vw m1 [fin $a 0] [g $c yt] [g $a yb] 0.23
         vw m1 [fin $b 0] [g $e yt] [g $b yb] 0.23
         via1 [fin $a 0] $ga
-        hw m2 $ga $xr [fin $a 0]
+        hw m2 $ga $xr [fin $a 0] $wn
         via1 [fin $b 0] [expr {$s == 1 ? $gc : $gb}]
 
         # SR NMOS: vss and q down to b
@@ -273,8 +277,8 @@ proc latch {v} {
         vw m3 $xq $bottom $hq 0.3
         foreach y [list $hq [expr {$s == 1 ? $gb : $gc}] $b2] {via2 $xq $y}
     }
-    hw m2 $gb -4.45 2.91
-    hw m2 $gc -2.91 4.45
+    hw m2 $gb -4.45 2.91 $wn
+    hw m2 $gc -2.91 4.45 $wn
 
     foreach {name layer x y} [list clk m3 0 [expr {$bottom + 0.1}] q m3 -4.45 [expr {$bottom + 0.1}] \
             qb m3 4.45 [expr {$bottom + 0.1}]  vdda m1 -6.0 0.2  vss m1 -6.0 $yr] {
