@@ -13,7 +13,7 @@ set size(pre_nor_p)   {2 0.15 1}    ;# XMnor1_p, XMnor2_p in series
 set size(pre_nor_n)   {0.5 0.15 1}  ;# XMnor1_n, XMnor2_n
 set size(lat_in)      {1.75 0.2 2}  ;# XMin_p, XMin_n: two units each, w=7
 set size(lat_tail)    {2 0.15 4}    ;# XMtail, two halves, w=16
-set size(lat_cp)      {1 0.15 1}    ;# XMcp_n, XMcp_p
+set size(lat_cp)      {1 0.35 1 lvt} ;# XMcp_n, XMcp_p, low threshold
 set size(lat_cn)      {1.5 0.15 1}  ;# XMcn_n, XMcn_p
 set size(lat_reset)   {0.5 0.15 1}  ;# XMrx_*, XMrr_*
 set size(lat_ck_p)    {1 0.15 1}    ;# XMck_p, two mirrored halves, w=2
@@ -56,9 +56,10 @@ proc mcon {x y} {pad li $x $y 0.35 0.17; pad m1 $x $y 0.23 0.29; pad mcon $x $y 
 # (sb st). Instance names must be unique over all cells, because gencell edits an
 # existing instance of the same name instead of adding one.
 proc dev {name type key x y {flip 0} args} {
-    lassign $::size($key) w l nf
+    lassign $::size($key) w l nf flavor
+    set model ${type}fet_01v8[expr {$flavor eq "" ? "" : "_$flavor"}]
     box values [u $x] [u $y] [u $x] [u $y]
-    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l nf $nf {*}$args
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf {*}$args
     if {$flip} {select cell $name; sideways; select clear}
     lassign [instance list abutment $name] x1 y1 x2 y2
     foreach v {x1 y1 x2 y2} {set $v [expr {[set $v] / 200.0}]}
@@ -160,7 +161,7 @@ proc latch {v} {
         via2 $xt -2.38; vw m3 $xt -5.3 -2.38 0.3; via2 $xt -5.3
         via2 $xv -6.4; via2 $xv 0.2; via1 $xv 0.2; vw m3 $xv $hv 0.2 0.3; via2 $xv $hv
     }
-    set cp(1) [dev XL${v}cpl p lat_cp -1.58 -6.32 0 topc 0]
+    set cp(1) [dev XL${v}cpl p lat_cp -1.78 -6.32 0 topc 0]
     set cp(-1) [dev XL${v}cpr p lat_cp 0 -6.32 1 topc 0]
     rect nwell -5.565 -7.935 5.565 0.265
 
@@ -242,7 +243,10 @@ proc latch {v} {
 
         # cross-coupled gates: cp and cn of one side share a column
         set xg [fin $d 0]
-        vw m1 $xg [g $cn($s) yt] [g $d yb] 0.23
+        set xk [fin $cn($s) 0]
+        vw m1 $xg -8.4 [g $d yb] 0.23
+        rect m1 [expr {min($xg, $xk) - 0.115}] -8.6 [expr {max($xg, $xk) + 0.115}] -8.2
+        vw m1 $xk [g $cn($s) yt] -8.4 0.23
         set yg [expr {$s == 1 ? $x1 : $x2}]
         via1 $xg $yg
         hw m2 $yg $xg [expr {-$xr}] $wn
