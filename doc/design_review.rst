@@ -110,3 +110,83 @@ case below was taken into the design. The last column names the bench or test th
      - The agreement bench gets its own transistor ramp with about ten samples a code over chosen
        coarse and fine boundaries, and compares transition voltages.
      - Pending with the agreement bench.
+
+Review of the first landing
+---------------------------
+
+The converter of the first landing was read as netlists and waveforms and run at conditions that
+no row names, and the plan for the drawn bank, the model, the logic flow and the planted faults
+was read for faults between the parts. Cases C1 to C8 came from that reading. C4 and C7 concern
+the logic bench and the logic flow, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 30 24
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - serious
+     - At ss, 1.62 V and -40 C the interpolated coarse decision rests on a preamplifier difference
+       that has collapsed to about 7 mV when the latch's PMOS pair engages, and extraction adds
+       capacitance exactly on these nets.
+     - The compared nets are drawn as mirror images (matched within 0.05 fF). The extracted bank
+       still misses 1.5 ns, mostly through the latch's own wiring, so the row stays open after
+       three recorded attempts on the drawn latch (see the failures). A latch floorplan with the
+       reset and set-reset devices beside the input pair, and more gain at engagement, is the
+       next step.
+     - ``bank_decision`` on the extracted bank (both temperatures at ss), ``bank.toml`` at twelve
+       corners, and the systematic-offset row.
+   * - C2
+     - serious
+     - With 0.6 V a side of over-range input the sampler's devices saw up to 2.56 V at ff, most of
+       it at the start of track, where the boost capacitor's bottom plate floated.
+     - The bottom plate is held on vss until a delayed track signal releases it, the gate
+       pull-down has two cascodes, and the precharge device is shielded. The rail overshoot of
+       every CMOS stage at 1.98 V still reads 2.05 V at ff, and that row is open.
+     - ``sampler_stress`` rows ``sampler_stress`` (largest device voltage) and ``sampler_hold``
+       (held sample within half an LSB) at every corner.
+   * - C3
+     - serious
+     - One converter ramp costs 15 to 25 CPU-minutes here and up to 57 minutes on a slower machine,
+       and the extracted bank and the new benches add to that.
+     - Device bypass in the converter benches (19% less CPU on the ramp at tt with the same 128
+       codes), faults aimed at short benches, and ``minutes`` set for a machine twice as slow.
+     - CPU minutes of each bench and the wall time of ``.ci/run`` in the verification notes.
+   * - C4
+     - moderate
+     - No row shows what an input beyond full scale converts to.
+     - Inputs beyond both ends must give 0 and 63.
+     - Pending with the logic bench.
+   * - C5
+     - serious
+     - Process and passive crossings cannot be kept as rows with ``at``, and a crossing corner in
+       the sign-off configuration would run every ramp there.
+     - The bank's crossings are corners of its own configuration, ``signoff/bank.toml``. The
+       other blocks' crossings are ``make crossings`` (``mk/crossings.toml``), run outside CI,
+       with the results in the verification notes.
+     - ``bank.toml`` at twelve corners, ``make crossings``.
+   * - C6
+     - moderate
+     - At ss and -40 C a capacitance imbalance of 0.15 fF between two compared nets equals the
+       2 mV overdrive, and a row at tt would pass a layout that fails at ss.
+     - Compared nets matched within 0.05 fF in the drawn bank. The systematic offset is judged at
+       ss, 1.62 V, -40 C by an exact search of every threshold.
+     - Own row ``bank_systematic_offset`` (``bank_offset`` with ``exact = 1`` at ss).
+   * - C7
+     - serious
+     - The stock flow resynthesizes from RTL and may remove the comparator-clock delay cell, and
+       the hold-latch path can stay untimed.
+     - The flow takes the project's netlist and fails on missing cells or unconstrained endpoints.
+     - Pending with the logic flow.
+   * - C8
+     - moderate
+     - Planted faults run last on a share of the cores, so a fault on a row with many runs costs
+       as much again.
+     - Each fault fails a row that one short run judges. The circuit fault (a DAC driver sourced
+       from vdda) fails ``cdac_step2``. The layout fault (one interpolation net drawn wide) is
+       written, but the row it is aimed at is not met yet on the extracted bank.
+     - The ``[[fault]]`` entries and CI's wall time.
