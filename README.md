@@ -130,11 +130,12 @@ project's sign-off tool. On a fresh machine with those tools:
 
 ```
 make ramp       # the converter on the 128-sample ramp at typical, every code printed
+make layout     # the comparator bank drawn by Magic into build/layout/bank.gds
 make crossings  # the blocks' short benches at the crossed corners, outside CI
 .ci/run         # installs the packages, then runs the tests and every sign-off configuration
 ```
 
-`.ci/run` runs `make check`, which builds the logic netlist, runs the Python tests
+`.ci/run` runs `make check`, which builds the logic netlist and the bank layout, runs the Python tests
 (`make test`), runs `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list, which CI prints.
@@ -145,15 +146,37 @@ passives at opposite ends. `make crossings` runs the sampler, DAC and latch benc
 `mk/crossings.toml`, with the limits of the sign-off rows, and prints the table. It is run by hand
 after a block changes, not by CI, so it may end SIGNOFF FAIL.
 
+## The drawn bank
+
+The comparator bank is drawn by one Magic script, `layout/bank.tcl`, from the kit's device
+generators. The thirteen cells sit in one row in threshold order (Ld0 P0 L0 L1 L2 P1 L3 L4 P2 L5
+L6 P3 Ld3), so each interpolating latch lies between the two preamplifiers it reads. The
+preamplifier input pairs are common-centroid quads in two mirrored rows with dummies at the ends,
+the latch input pairs are common-centroid, and two latch variants with swapped input roles
+alternate along the row, so the two nets that each latch compares see the same wire. The output
+bus runs on metal 4 above the row and the clocks, the mode line and the inputs under it, with the
+clock drivers centred below L3. `make layout-png` redraws the picture below with
+`layout/bank_png.py`.
+
+![Comparator bank layout](doc/bank_layout.png)
+
+`signoff/bank.toml` judges the drawn bank alone: DRC in KLayout's and Magic's decks, LVS and the
+decision-time row at twelve corners (the three locked ones and nine crossings of process,
+supply, temperature and passives). `signoff/freqdual.toml` simulates the extracted bank in every
+bench that includes it. The extracted bank is slower than the schematic and has systematic offsets
+at its end latches, so its rows stand in `signoff/pending` with their figures (see
+`doc/failures.rst`).
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One block a file: `sampler`, `cdac`, `preamp`, `latch` (leaf cells), `bank` and `freqdual` (levels above) |
 | `rtl/` | `sar_ctrl.sv`, the conversion logic |
-| `syn/`, `mk/` | Yosys script and make rules that turn the logic into a SPICE netlist of kit cells, and the crossed-corner configuration |
+| `syn/`, `mk/` | Yosys script and make rules that turn the logic into a SPICE netlist of kit cells, the layout rules, and the crossed-corner configuration |
+| `layout/` | `bank.tcl`, the Magic script that draws the comparator bank, and `bank_png.py`, which draws its picture |
 | `tb/` | ngspice testbenches, one a figure group |
 | `tools/` | Raw-file reader, ramp and spectrum figures, netlist writer |
-| `tests/` | pytest tests of the tools; `tests/cases/` holds inputs written here |
-| `signoff/` | Sign-off configuration, locked limits and the pending list |
+| `tests/` | pytest tests of the tools; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
+| `signoff/` | Sign-off configurations of the converter and of the drawn bank, locked limits and the pending list |
 | `doc/` | Design notes, design review, failures |
