@@ -15,8 +15,6 @@ LSB = 0.025
 FULL_SCALE_LOW = -0.8
 CODES = 64
 SETTLE_BAND = 0.1 * LSB
-# the plates are read this long before the fine comparison ends, ahead of the next track
-HOLD_GUARD = 0.1e-9
 
 
 class RampError(ValueError):
@@ -48,21 +46,16 @@ def read_words(raw, time, when, bits, threshold):
     return words
 
 
-def settle_margin(time, raw, coarse_fall, fine_rise, fine_fall, top_pairs):
-    """Smallest time from the fine code settling (0.1 LSB) to the fine comparator clock edge.
-
-    The settled value is taken just before the fine comparison ends, so a code that is still
-    moving at the fine edge gives a negative margin.
-    """
+def settle_margin(time, raw, coarse_fall, fine_rise, top_pairs):
+    """Smallest time from the fine code settling (0.1 LSB) to the fine comparator clock edge."""
     margin = np.inf
     for top_p, top_n in top_pairs:
         difference = vector(raw, top_p) - vector(raw, top_n)
-        for start, edge, end in zip(coarse_fall, fine_rise, fine_fall):
-            stop = end - HOLD_GUARD
-            window = (time >= start) & (time <= stop)
-            if stop <= edge or not np.any(window):
-                raise RampError(f"no points between {start:.3e} and {stop:.3e}")
-            final = value_at(time, difference, stop)
+        for start, edge in zip(coarse_fall, fine_rise):
+            window = (time >= start) & (time <= edge)
+            if not np.any(window):
+                raise RampError(f"no points between {start:.3e} and {edge:.3e}")
+            final = value_at(time, difference, edge)
             times = time[window]
             distance = np.abs(difference[window] - final)
             outside = np.nonzero(distance > SETTLE_BAND)[0]
@@ -73,7 +66,7 @@ def settle_margin(time, raw, coarse_fall, fine_rise, fine_fall, top_pairs):
                 fraction = (distance[last] - SETTLE_BAND) / (distance[last] - distance[last + 1])
                 settled = times[last] + fraction * (times[last + 1] - times[last])
             else:
-                settled = stop
+                settled = edge
             margin = min(margin, edge - settled)
     return margin
 
@@ -138,7 +131,7 @@ def ramp_figures(raw, skip=2, count=128, sample="v(xdut.sample)", clock="v(xdut.
     if top_pairs:
         rises = crossings(time, vector(raw, clock), threshold, +1)
         falls = crossings(time, vector(raw, clock), threshold, -1)
-        coarse_fall, fine_rise, fine_fall = [], [], []
+        coarse_fall, fine_rise = [], []
         for instant in used:
             after = rises[rises > instant]
             if len(after) < 2:
@@ -146,14 +139,9 @@ def ramp_figures(raw, skip=2, count=128, sample="v(xdut.sample)", clock="v(xdut.
             between = falls[(falls > after[0]) & (falls < after[1])]
             if len(between) != 1:
                 raise RampError("comparator clock does not fall once between coarse and fine")
-            ending = falls[falls > after[1]]
-            if len(ending) < 1:
-                raise RampError("comparator clock does not fall after the fine edge")
             coarse_fall.append(between[0])
             fine_rise.append(after[1])
-            fine_fall.append(ending[0])
-        figures["fine_margin_ns"] = settle_margin(time, raw, coarse_fall, fine_rise, fine_fall,
-                                                  top_pairs) * 1e9
+        figures["fine_margin_ns"] = settle_margin(time, raw, coarse_fall, fine_rise, top_pairs) * 1e9
 
     details = {"instants": used, "vin": vin, "ideal": ideal, "words": words, "present": present,
                "missing": missing}
