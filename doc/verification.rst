@@ -65,6 +65,127 @@ points a nanosecond even with KLU and a 200 ps step ceiling (400 ps in slow mode
 benches set KLU for that reason. The runs still fit CI because they run side by side, so the
 longest ramp sets the wall time.
 
+Crossed corners
+---------------
+
+The sign-off configuration runs every bench at tt, ss (1.62 V, -40 C, resistors and capacitors
+high) and ff (1.98 V, 85 C, low). The specification's ranges also allow crossings, and each block's
+shortest bench was run there once. The comparator bank's crossings are corners of
+``signoff/bank.toml`` and run in CI. The other blocks' crossings are ``make crossings``
+(``mk/crossings.toml``), run by hand outside CI. Every figure below is from the schematic.
+
+.. list-table:: Crossed corners of the sampler, DAC and latch (``make crossings``)
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss_hot
+     - ff_low_hot
+     - ff_cold
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+     - ss_rc_low
+     - ff_rc_high
+   * - Supply, temperature
+     - 1.62 V, 85 C
+     - 1.62 V, 85 C
+     - 1.98 V, -40 C
+     - 1.62 V, -40 C
+     - 1.62 V, 85 C
+     - 1.62 V, -40 C
+     - 1.62 V, 85 C
+     - 1.62 V, -40 C
+     - 1.98 V, 85 C
+   * - SFDR, dB (at least 50)
+     - 68.23
+     - 74.18
+     - 80.05
+     - 82.48
+     - 74.02
+     - 81.50
+     - 71.62
+     - 81.00
+     - 71.66
+   * - Largest device voltage, V (at most 1.98)
+     - 1.831
+     - 1.716
+     - **2.055**
+     - 1.726
+     - 1.736
+     - 1.740
+     - 1.796
+     - 1.762
+     - **2.160**
+   * - Held sample error, mV (at most 12.5)
+     - **13.09**
+     - 2.63
+     - 2.87
+     - 1.82
+     - 2.77
+     - 1.68
+     - 3.75
+     - 1.74
+     - 2.76
+   * - Bit-5 step, mV (760 to 840)
+     - 804.14
+     - 793.68
+     - 794.17
+     - 800.82
+     - 800.46
+     - 799.04
+     - 798.59
+     - 793.04
+     - 804.97
+   * - Array gain (0.9501 to 0.9782)
+     - 0.9708
+     - 0.9584
+     - 0.9588
+     - 0.9668
+     - 0.9665
+     - 0.9647
+     - 0.9642
+     - 0.9575
+     - 0.9718
+   * - MSB settling, ns (at most 0.5)
+     - 0.488
+     - 0.364
+     - 0.262
+     - **0.513**
+     - 0.388
+     - 0.437
+     - 0.423
+     - **0.506**
+     - 0.290
+   * - Latch hold errors (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The DAC and latch rows come from a ``make crossings`` run before the sampler's over-range mend,
+and the sampler rows from ``signoff sim mk/crossings.toml sampler_sfdr sampler_stress`` after it.
+Bit steps 4 to 0 stay within 0.6 % of their ideal values at every crossing. The misses are the
+ones already open at the locked corners. The MSB settling misses at 1.62 V and -40 C with slow
+NMOS (sf_cold, and ss with low passives), for the same reason as at ss: the input buffers ahead of
+the drivers and the weak last-stage NMOS on vrefn. The sampler's largest device voltage misses at
+both 1.98 V crossings, through the rail overshoot of its CMOS stages. The held sample misses by
+0.6 mV at ss, 1.62 V and 85 C, where the delayed start of tracking costs most. No crossing failed
+a block that works at the locked corners.
+
+The bank's decision time at 2 mV overdrive was first run on the schematic at all twelve corners
+of ``signoff/bank.toml``, with the latch as it was before its cross-coupled PMOS became
+low-threshold devices: 0.66 ns at ff with high passives to 1.26 ns at ss with low passives, so
+every crossing met 1.5 ns (tt 0.85, ss 1.26, ff 0.67, ss_hot 1.12, ff_low 0.80, ff_cold 0.68,
+sf_cold 1.10, sf_hot 0.93, fs_cold 1.09, fs_hot 0.98 ns). On the extracted bank the end latches do
+not decide at 2 mV at any corner, because of their systematic offsets, and at ss the decided cases
+take 1.49 to 1.98 ns. The table of the CI run gives the extracted figures at each corner.
+
 What is not run yet
 -------------------
 
