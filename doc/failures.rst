@@ -75,6 +75,14 @@ Ramp simulation too slow for its CPU budget
    step count and the factor time by about three, with under 1 mV of difference on the top
    plates over the first 30 ns.
 
+Fine-code margin read at the end of the comparison
+   The fine-code margin is read against the top-plate value at the fine comparator edge, so it
+   cannot fall below zero and a code still moving at the edge reads 0. Reading the settled value
+   at the end of the fine comparison instead gave -2.5 ns at ss in slow mode and -1.7 ns at ff,
+   because the preamplifiers kick the top plates once they start, so that reading was not kept.
+   With the extracted bank and its first latch the margin read 0 at ss in fast mode; with the
+   low-threshold cross-coupled PMOS it reads 0.18 ns (``ramp_fast`` at ss).
+
 Comparator bank
 ---------------
 
@@ -162,6 +170,27 @@ Extracted bank too slow at ss (case C1)
    preamplifier outputs and the clocks about 0.07 ns each. At ss the PMOS threshold is about 1 V,
    so the input pair engages only after the preamplifier outputs have fallen by about 1.1 V, and
    the cross-coupled PMOS conducts only once xn rises past 1 V.
+
+Three attempts at a faster drawn latch
+   Each attempt kept DRC at zero in both decks and LVS matched, and each was judged on
+   ``bank_delay`` at ss with the extracted bank.
+
+   1. Most of the latch's internal metal 2 at minimum width: xn fell from 6.28 to 5.92 fF and rn
+      from 6.85 to 6.59 fF, and the bank gained only 0.02 ns (1.73 to 2.16 ns, 8 cases undecided).
+      The wiring is set by the latch's floorplan rather than by wire width: the xn drop crosses the
+      tail row down to the reset switch, and rn runs about 13 um of metal 3 down to the set-reset
+      gates.
+   2. The cross-coupled PMOS as low-threshold devices (``pfet_01v8_lvt``, 1 um by 0.35 um), which
+      conduct earlier as xn rises: the decided cases take 1.49 to 1.98 ns, about 0.2 ns faster,
+      and 7 cases stay undecided. This version is the one in the design.
+   3. A low-threshold input pair as well, tried on the extracted netlist with the devices edited
+      (the quad needs a wider pitch to be drawn): 1.54 to 1.89 ns, still over 1.5 ns. Twice the
+      width in the cross-coupled pairs gave 1.56 to 1.97 ns.
+
+   On the schematic, the same changes and a stronger set-reset pull-up were each within 0.03 ns of
+   the original 1.26 ns or slower, because the latch-internal wiring that dominates the drawn bank
+   is absent there. The next step is a latch floorplan with the reset and set-reset devices beside
+   the input and cross-coupled pairs, which is listed in ``signoff/pending``.
 
 Systematic offsets of the extracted bank
    Without mismatch the extracted bank reads up to 7.8 mV at the end latches (coarse 1 -7.8 and
