@@ -190,7 +190,12 @@ What is not run yet
 -------------------
 
 The model, the agreement bench, the logic bench and the logic flow are not built, so their rows are
-not measured and stand in ``signoff/pending``. No block is drawn, so every figure comes from the
-schematic with estimated wire loads. Comparator noise has no estimate yet. No planted fault exists
-yet. The preamplifier's gain at 200 mV in slow mode and its input capacitance have no bench of their
-own, and neither has the sampler's switch resistance.
+not measured and stand in ``signoff/pending``. Only the comparator bank is drawn. Every converter
+bench simulates its extracted netlist (capacitance only, no wire resistance), and every other block
+is a schematic with estimated wire loads. Comparator noise has no estimate yet. One planted fault,
+in the DAC, is an entry; the layout fault is written but not an entry, because the row it is aimed
+at is not met on the extracted bank. The preamplifier's gain at 200 mV in slow mode and its input
+capacitance have no bench of their own, and neither has the sampler's switch resistance. The
+sampler's junction reverse bias (about 3.3 V to the substrate at the switch gate node at ff) is not
+bounded by any row, and the sampler bench holds the DACs at the track preset, so a top plate left
+beyond the input extremes at the end of a conversion is not covered there.
