@@ -184,7 +184,53 @@ low-threshold devices: 0.66 ns at ff with high passives to 1.26 ns at ss with lo
 every crossing met 1.5 ns (tt 0.85, ss 1.26, ff 0.67, ss_hot 1.12, ff_low 0.80, ff_cold 0.68,
 sf_cold 1.10, sf_hot 0.93, fs_cold 1.09, fs_hot 0.98 ns). On the extracted bank the end latches do
 not decide at 2 mV at any corner, because of their systematic offsets, and at ss the decided cases
-take 1.49 to 1.98 ns. The table of the CI run gives the extracted figures at each corner.
+take 1.49 to 1.98 ns. The table below is from ``signoff run signoff/bank.toml`` in ``.ci/run`` on
+a clean clone of commit b2da9c0, on the extracted bank with its final latch (cross-coupled PMOS as
+low-threshold devices). Cases that do not decide at 2 mV are the ones whose systematic offset
+exceeds the overdrive, at the end latches at every corner.
+
+.. list-table:: Extracted bank, ``bank_delay`` at 2 mV overdrive
+   :header-rows: 1
+
+   * - Corner
+     - Cases decided (of 28)
+     - Fastest and slowest decided case (ns)
+   * - tt
+     - 20
+     - 1.01 to 1.36
+   * - ss (1.62 V, -40 C)
+     - 21
+     - 1.49 to 1.98
+   * - ff (1.98 V, 85 C)
+     - 19
+     - 0.80 to 1.06
+   * - ss_hot (1.62 V, 85 C)
+     - 20
+     - 1.44 to 1.85
+   * - ff_low (1.62 V, 85 C)
+     - 19
+     - 1.01 to 1.27
+   * - ff_cold (1.98 V, -40 C)
+     - 21
+     - 0.73 to 1.06
+   * - sf_cold (1.62 V, -40 C)
+     - 20
+     - 1.26 to 1.62
+   * - sf_hot (1.62 V, 85 C)
+     - 19
+     - 1.22 to 1.49
+   * - fs_cold (1.62 V, -40 C)
+     - 22
+     - 1.18 to 1.71
+   * - fs_hot (1.62 V, 85 C)
+     - 20
+     - 1.22 to 1.59
+   * - ss_lowrc (1.62 V, -40 C)
+     - 21
+     - 1.49 to 1.99
+   * - ff_highrc (1.98 V, 85 C)
+     - 19
+     - 0.80 to 1.06
 
 What is not run yet
 -------------------
