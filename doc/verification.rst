@@ -8,62 +8,74 @@ of its rows. The converter benches include the top level, the bank and the logic
 CPU time
 --------
 
-The table gives the CPU minutes of each bench in ``.ci/run`` on a clean clone of commit 3f8af54, on
-the 8-core machine, taken from the times of each run folder's files. The whole of ``.ci/run`` took
-24.5 minutes of wall time there, 23.3 minutes (1,398 s) on a clean clone of commit 1a0fa32, and
-32.6 minutes (1,953 s) on a clean clone of commit 9f5cc4b, all with the same figures. Every run
-of the last one took about a third longer (longest ``ramp_slow`` run 32.4 minutes, longest
-``ramp_fast`` run 24.8 minutes), so CPU time on this machine varies by that much from run to run.
+The table gives the minutes of each bench's runs in ``.ci/run`` on a clean clone of commit b2da9c0,
+on the 8-core machine, taken from the times of each run folder's files (each run is one ngspice
+process on one thread, so this is close to its CPU time, lengthened by the load of the other
+runs). The whole of ``.ci/run`` took 4,180 s (69.7 minutes) of wall time and 442 CPU-minutes,
+against 23 to 33 minutes before the bank was extracted into the converter benches. That run ended
+SIGNOFF FAIL on three rows that are now pending (see the README).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - CPU minutes, all runs
+     - Minutes, all runs
      - Longest run (minutes)
-     - Budget a run (minutes)
+     - Time-out a run (minutes)
    * - ``ramp_fast``
      - 4 (tt, ss, ff, and tt at 125 MS/s)
-     - 67.0
-     - 18.8 (ss)
-     - 12
+     - 136.2
+     - 37.2 (ss)
+     - 90
    * - ``ramp_slow``
      - 3 (tt, ss, ff)
-     - 65.8
-     - 24.4 (ss)
-     - 15
+     - 143.0
+     - 50.9 (ss)
+     - 120
    * - ``bank_offset``
-     - 60 (30 samples in each mode)
-     - 23.2
-     - 0.4
-     - 1
+     - 61 (30 samples in each mode, one exact search at ss)
+     - 112.6
+     - 5.0 (exact search)
+     - 30
+   * - ``bank_delay`` (``bank.toml``)
+     - 12
+     - 29.2
+     - 2.7
+     - 30
    * - ``sampler_sfdr``
      - 3
-     - 3.8
-     - 1.3
-     - 5
+     - 15.4
+     - 5.3
+     - 30
+   * - ``bank_delay`` (``freqdual.toml``)
+     - 2 (ss at -40 and 85 C)
+     - 5.0
+     - 2.5
+     - 30
    * - ``cdac_step``
      - 3
-     - 0.7
-     - 0.3
-     -
-   * - ``bank_delay``
-     - 2 (ss at -40 and 85 C)
-     - 0.5
-     - 0.3
+     - 2.4
+     - 0.9
+     - 30
+   * - ``sampler_stress``
      - 3
+     - 1.5
+     - 0.5
+     - 30
    * - ``latch_hold``
      - 3
      - under 0.1
      - under 0.1
-     -
+     - 30
 
-The two ramp benches are over their budgets. About two thirds of the 1,450 transistors in the
-converter are the logic's kit cells, and a 1.3 us record at 500 MHz needs about 24 accepted time
-points a nanosecond even with KLU and a 200 ps step ceiling (400 ps in slow mode). The ramp
-benches set KLU for that reason. The runs still fit CI because they run side by side, so the
-longest ramp sets the wall time.
+The extracted bank costs about three times the schematic's simulation time in the bank benches
+and about half as much again in the ramps (the longest ramp went from 24 to 51 minutes), so CI
+now runs about 70 minutes against the 30 minutes it aims at. The ramps already run with KLU, a
+200 ps step ceiling (400 ps in slow mode) and device bypass, which saved 19 % at tt with the same
+128 codes (33.0 against 26.8 CPU-minutes on the schematic bank). The planted DAC fault took 44 s.
+The time-outs leave room for a machine twice as slow. The bank's DRC, LVS and extraction take
+30 s.
 
 Crossed corners
 ---------------
