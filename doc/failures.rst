@@ -200,6 +200,14 @@ Systematic offsets of the extracted bank
    nearest the left end, reads zero. These offsets exceed the 2 mV overdrive of ``bank_delay``,
    which is why its end cases do not decide at any corner.
 
+Converter rows lost with the extracted bank
+   The first CI run with the extracted bank in the converter benches missed three rows that the
+   schematic bank met. Fast-mode power at tt rose from 2.159 to 2.556 mW (25.6 pJ a conversion),
+   all of it on vdda (12.4 to 16.4 pJ), which is what 1.13 pF of bank wiring, the bank's clock
+   nets, and the sampler's larger boost capacitor, keeper and delay capacitor add. In slow mode at
+   ff one code went missing. Those rows are pending with their figures, and the split of the extra
+   energy between the bank and the sampler is not measured yet.
+
 Conversion logic
 ----------------
 
