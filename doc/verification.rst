@@ -22,7 +22,7 @@ SIGNOFF FAIL on three rows that are now pending (see the README).
      - Runs
      - Minutes, all runs
      - Longest run (minutes)
-     - Time-out a run (minutes)
+     - Time-out a run (minutes; signoff's default where none is set)
    * - ``ramp_fast``
      - 4 (tt, ss, ff, and tt at 125 MS/s)
      - 136.2
@@ -37,37 +37,37 @@ SIGNOFF FAIL on three rows that are now pending (see the README).
      - 61 (30 samples in each mode, one exact search at ss)
      - 112.6
      - 5.0 (exact search)
-     - 30
+     - default
    * - ``bank_delay`` (``bank.toml``)
      - 12
      - 29.2
      - 2.7
-     - 30
+     - default
    * - ``sampler_sfdr``
      - 3
      - 15.4
      - 5.3
-     - 30
+     - default
    * - ``bank_delay`` (``freqdual.toml``)
      - 2 (ss at -40 and 85 C)
      - 5.0
      - 2.5
-     - 30
+     - default
    * - ``cdac_step``
      - 3
      - 2.4
      - 0.9
-     - 30
+     - default
    * - ``sampler_stress``
      - 3
      - 1.5
      - 0.5
-     - 30
+     - default
    * - ``latch_hold``
      - 3
      - under 0.1
      - under 0.1
-     - 30
+     - default
 
 The extracted bank costs about three times the schematic's simulation time in the bank benches
 and about half as much again in the ramps (the longest ramp went from 24 to 51 minutes), so CI
