@@ -536,9 +536,14 @@ proc bank {} {
     set width $x
 
     # output bus: p outputs on the lower line, n outputs on the upper one
-    # Every piece spans one preamplifier and two latches and every drop crosses both
-    # lines, so the compared nets see the same wire.
+    # Every piece spans one preamplifier and two latches. Drops are minimum m2, which
+    # couples far less than m3 where it passes under the other line. A drop to the
+    # lower line stops short of the upper one, because over an interpolating latch the
+    # upper line belongs to the neighbouring preamplifier, and its end length (ypdrop)
+    # and the shield height (ys) below are set so that each preamplifier's two nets
+    # extract equal within 0.05 fF.
     lassign {2.0 3.6} yp yn
+    set ypdrop 3.3
     foreach n [array names cx] {
         set c $cx($n)
         switch $cell($n) {
@@ -546,12 +551,29 @@ proc bank {} {
             latch_a {set drops [list [expr {$c - 4.04}] $yp [expr {$c + 4.04}] $yp [expr {$c - 1.92}] $yn [expr {$c + 1.92}] $yn]}
             latch_b {set drops [list [expr {$c - 1.92}] $yp [expr {$c + 1.92}] $yp [expr {$c - 4.04}] $yn [expr {$c + 4.04}] $yn]}
         }
-        foreach {xd y} $drops {vw m3 $xd 0.9 3.9 0.3; via3 $xd $y}
+        foreach {xd y} $drops {
+            vw m3 $xd 0.9 1.1 0.3; via2 $xd 1.1
+            vw m2 $xd 1.1 [expr {$y == $yp ? $ypdrop : 3.9}] 0.14
+            via2 $xd $y; via3 $xd $y; pad m3 $xd $y 0.38 0.66
+        }
     }
     foreach {y cells} [list $yp {Ld0 L0} $yp {L1 P1} $yp {L3 P2} $yp {L5 P3} $yp {Ld3 Ld3} \
                             $yn {Ld0 Ld0} $yn {P0 L1} $yn {L2 L3} $yn {L4 L5} $yn {L6 Ld3}] {
         lassign $cells a b
         hw m4 $y [expr {$left($a) + 0.5}] [expr {$right($b) - 0.5}] 0.3
+    }
+
+    # vdda shield between the lines over the interpolating latches and the dummies
+    # The lines of neighbouring preamplifiers run side by side there. The end latches
+    # have no such neighbour, so 1.2 fF between the lines put 6 to 8 mV on them. Each
+    # preamplifier's two lines get one shield piece each.
+    set ys 2.63
+    foreach n {Ld0 L1 L3 L5 Ld3} {
+        set c $cx($n)
+        hw m4 $ys [expr {$left($n) + 0.5}] [expr {$right($n) - 0.5}] 0.3
+        via1 $c 0.2
+        vw m2 $c 0.2 3.9 0.14
+        via2 $c $ys; via3 $c $ys; pad m3 $c $ys 0.38 0.66
     }
 
     # dummy latch inputs on vdda: the n input of the first, the p input of the last
