@@ -121,8 +121,14 @@ proc latch {v} {
     # interleaved bars and cuts the coupling from xn and xp to top and to each other.
     set wn 0.14
 
-    # input quad, A B B A
-    foreach {n x f} {0 -4.24 0  1 -2.12 0  2 0 1  3 2.12 1} {set q($n) [dev XL${v}in$n p lat_in $x -3.41 $f]}
+    # mcon onto a bare li column
+    set tap {{x y} {pad li $x $y 0.17 0.35; pad mcon $x $y 0.17 0.17; pad m1 $x $y 0.23 0.29}}
+
+    # input quad, A B B A; the outer drains are xn in variant a
+    lassign {-1.0 -1.7 -2.4} yo yt yi
+    lassign [expr {$v eq "a" ? [list $yo $yi] : [list $yi $yo]}] yxn yxp
+    set wt 0.2
+    foreach {n x f} {0 -4.24 0  1 -2.12 0  2 0 1  3 2.12 1} {set q($n) [dev XL${v}in$n p lat_in $x -3.41 $f viasrc 0 viadrn 0]}
     foreach n {0 1 2 3} {
         set d $q($n)
         set xc [expr {$n < 2 ? [g $d x1] : [g $d x2]}]
@@ -134,21 +140,24 @@ proc latch {v} {
         via1 $xd [g $d yt] h
         via2 $xd [g $d yt]
         vw m3 $xd [g $d yt] 1.0 0.3
-        foreach c {0 2} {via1 [col $d $c] -1.0; via1 [col $d $c] -2.38}
-        via1 [col $d 1] [expr {$n == 0 || $n == 3 ? -1.46 : -1.92}]
+        foreach c {0 2} {apply $tap [col $d $c] $yt; via1 [col $d $c] $yt}
+        set yd [expr {$n == 0 || $n == 3 ? $yo : $yi}]
+        apply $tap [col $d 1] $yd; via1 [col $d 1] $yd
     }
-    # drain bars between two source bars; the outer drains are xn in variant a
-    lassign [expr {$v eq "a" ? {-1.46 -1.92} : {-1.92 -1.46}}] yxn yxp
+    # The columns are bare li, contacted only under their bar, because full-height
+    # metal 1 columns would add about 0.3 pF/mm of drain to source coupling.
+    # drain bars at the strip ends, one source bar between them
     hw m2 $yxn -4.77 3.34 $wn
     hw m2 $yxp -3.34 4.77 $wn
-    foreach y {-1.0 -2.38} {hw m2 $y -3.83 3.83 $wn}
+    hw m2 $yt -3.83 3.83 $wt
 
     # tail halves at the sides, cross-coupled PMOS in the middle
-    set tl [dev XL${v}taill p lat_tail -5.3 -7.67]
-    set tr [dev XL${v}tailr p lat_tail 2.24 -7.67 1]
+    set bare {viasrc 0 viadrn 0}
+    set tl [dev XL${v}taill p lat_tail -5.3 -7.67 0 {*}$bare]
+    set tr [dev XL${v}tailr p lat_tail 2.24 -7.67 1 {*}$bare]
     foreach {d side} [list $tl x1 $tr x2] {
-        foreach i {1 3} {via1 [col $d $i] -5.3}
-        foreach i {0 2 4} {via1 [col $d $i] -6.4}
+        foreach i {1 3} {apply $tap [col $d $i] -5.3; via1 [col $d $i] -5.3}
+        foreach i {0 2 4} {apply $tap [col $d $i] -6.4; via1 [col $d $i] -6.4}
         gates $d $side
         set xo [g $d $side]
         vw m1 $xo $x3 [g $d yb] 0.23
@@ -158,20 +167,20 @@ proc latch {v} {
         set xt [expr {-$s * 3.77}]; set xv [expr {-$s * 2.8}]
         hw m2 -5.3 [expr {-$s * 4.41}] [expr {-$s * 3.13}]
         hw m2 -6.4 [expr {-$s * 4.89}] [expr {-$s * 2.65}]
-        via2 $xt -2.38; vw m3 $xt -5.3 -2.38 0.3; via2 $xt -5.3
+        via2 $xt $yt; vw m3 $xt -5.3 $yt 0.3; via2 $xt -5.3
         via2 $xv -6.4; via2 $xv 0.2; via1 $xv 0.2; vw m3 $xv $hv 0.2 0.3; via2 $xv $hv
     }
-    set cp(1) [dev XL${v}cpl p lat_cp -1.78 -6.32 0 topc 0]
-    set cp(-1) [dev XL${v}cpr p lat_cp 0 -6.32 1 topc 0]
+    set cp(1) [dev XL${v}cpl p lat_cp -1.78 -6.32 0 topc 0 {*}$bare]
+    set cp(-1) [dev XL${v}cpr p lat_cp 0 -6.32 1 topc 0 {*}$bare]
     rect nwell -5.565 -7.935 5.565 0.265
 
     # cross-coupled NMOS under them, reset switches outside
-    set cn(1) [dev XL${v}cnl n lat_cn -1.58 -11.41 0 botc 0]
-    set cn(-1) [dev XL${v}cnr n lat_cn 0 -11.41 1 botc 0]
-    set rr(1) [dev XL${v}rrl n lat_reset -3.76 -10.41 0 botc 0]
-    set rx(1) [dev XL${v}rxl n lat_reset -5.34 -10.41 0 botc 0]
-    set rr(-1) [dev XL${v}rrr n lat_reset 2.18 -10.41 1 botc 0]
-    set rx(-1) [dev XL${v}rxr n lat_reset 3.76 -10.41 1 botc 0]
+    set cn(1) [dev XL${v}cnl n lat_cn -1.58 -11.41 0 botc 0 {*}$bare]
+    set cn(-1) [dev XL${v}cnr n lat_cn 0 -11.41 1 botc 0 {*}$bare]
+    set rr(1) [dev XL${v}rrl n lat_reset -3.76 -10.41 0 botc 0 {*}$bare]
+    set rx(1) [dev XL${v}rxl n lat_reset -5.34 -10.41 0 botc 0 {*}$bare]
+    set rr(-1) [dev XL${v}rrr n lat_reset 2.18 -10.41 1 botc 0 {*}$bare]
+    set rx(-1) [dev XL${v}rxr n lat_reset 3.76 -10.41 1 botc 0 {*}$bare]
     hw m2 $x3 -5.3 5.3 $wn
 
     # SR latch and clock inverter
@@ -225,21 +234,20 @@ proc latch {v} {
 
         # x: quad bar to cp source and rx drain
         set d $cp($s)
-        foreach {xx y} [list [col $d 0] -4.6 [col $rx($s) 0] -9.6] {
-            via2 $xx $yx; vw m3 $xx $y -1.3 0.3; via2 $xx $y
+        foreach {xx y} [list [col $d 0] -4.9 [col $rx($s) 0] -9.6] {
+            via2 $xx $yx; vw m3 $xx $y $yx 0.3; via2 $xx $y
+            apply $tap $xx $y; via1 $xx $y
         }
-        via1 [col $d 0] -4.6
-        via1 [col $rx($s) 0] -9.6
 
         # r: cp drain, cn drain, rr drain, SR gate
         set xr [col $d 1]
-        via1 $xr -5.35; via2 $xr -5.35
+        apply $tap $xr -5.35; via1 $xr -5.35; via2 $xr -5.35
         vw m3 $xr $ga -5.35 0.3
-        via1 $xr -9.6; via2 $xr -9.6
+        apply $tap $xr -9.6; via1 $xr -9.6; via2 $xr -9.6
         via2 $xr [expr {$s == 1 ? $x2 : $x1}]
         via2 $xr $ga
         hw m2 -9.6 $xr [col $rr($s) 1] $wn
-        via1 [col $rr($s) 1] -9.6
+        apply $tap [col $rr($s) 1] -9.6; via1 [col $rr($s) 1] -9.6
 
         # cross-coupled gates: cp and cn of one side share a column
         set xg [fin $d 0]
@@ -253,9 +261,10 @@ proc latch {v} {
 
         # reset gates to clkb, sources to vss
         foreach d [list $rr($s) $rx($s)] {vw m1 [fin $d 0] [g $d yt] $x3 0.23; via1 [fin $d 0] $x3}
-        down $cn($s) 0 $c1 1
-        down $rr($s) 0 $c1 1
-        down $rx($s) 1 $c1 1
+        foreach {d c} [list $cn($s) 0 $rr($s) 0 $rx($s) 1] {
+            down $d $c $c1 1
+            apply $tap [col $d $c] [expr {[g $d sb] + 0.145}]
+        }
 
         # SR PMOS: vdda, qm and q up to h
         set a $sp1($s); set b $sp2($s)
