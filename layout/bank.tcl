@@ -125,7 +125,7 @@ proc latch {v} {
     set tap {{x y} {pad li $x $y 0.17 0.35; pad mcon $x $y 0.17 0.17; pad m1 $x $y 0.23 0.29}}
 
     # input quad, A B B A; the outer drains are xn in variant a
-    lassign {-1.0 -1.7 -2.4} yo yt yi
+    lassign {-1.46 -2.38 -1.92} yo yt yi
     lassign [expr {$v eq "a" ? [list $yo $yi] : [list $yi $yo]}] yxn yxp
     set wt 0.2
     foreach {n x f} {0 -4.24 0  1 -2.12 0  2 0 1  3 2.12 1} {set q($n) [dev XL${v}in$n p lat_in $x -3.41 $f viasrc 0 viadrn 0]}
@@ -140,7 +140,7 @@ proc latch {v} {
         via1 $xd [g $d yt] h
         via2 $xd [g $d yt]
         vw m3 $xd [g $d yt] 1.0 0.3
-        foreach c {0 2} {apply $tap [col $d $c] $yt; via1 [col $d $c] $yt}
+        foreach c {0 2} {foreach y {-1.0 -2.38} {apply $tap [col $d $c] $y; via1 [col $d $c] $y}}
         set yd [expr {$n == 0 || $n == 3 ? $yo : $yi}]
         apply $tap [col $d 1] $yd; via1 [col $d 1] $yd
     }
@@ -149,7 +149,7 @@ proc latch {v} {
     # drain bars at the strip ends, one source bar between them
     hw m2 $yxn -4.77 3.34 $wn
     hw m2 $yxp -3.34 4.77 $wn
-    hw m2 $yt -3.83 3.83 $wt
+    foreach y {-1.0 -2.38} {hw m2 $y -3.83 3.83 $wn}
 
     # tail halves at the sides, cross-coupled PMOS in the middle
     set bare {viasrc 0 viadrn 0}
@@ -235,7 +235,7 @@ proc latch {v} {
         # x: quad bar to cp source and rx drain
         set d $cp($s)
         foreach {xx y} [list [col $d 0] -4.9 [col $rx($s) 0] -9.6] {
-            via2 $xx $yx; vw m3 $xx $y $yx 0.3; via2 $xx $y
+            via2 $xx $yx; vw m3 $xx $y -1.3 0.3; via2 $xx $y
             apply $tap $xx $y; via1 $xx $y
         }
 
