@@ -125,9 +125,8 @@ proc latch {v} {
     set tap {{x y} {pad li $x $y 0.17 0.35; pad mcon $x $y 0.17 0.17; pad m1 $x $y 0.23 0.29}}
 
     # input quad, A B B A; the outer drains are xn in variant a
-    lassign {-1.46 -2.38 -1.92} yo yt yi
+    lassign {-1.0 -1.46 -1.92 -2.38} ys yo yi yt
     lassign [expr {$v eq "a" ? [list $yo $yi] : [list $yi $yo]}] yxn yxp
-    set wt 0.2
     foreach {n x f} {0 -4.24 0  1 -2.12 0  2 0 1  3 2.12 1} {set q($n) [dev XL${v}in$n p lat_in $x -3.41 $f viasrc 0 viadrn 0]}
     foreach n {0 1 2 3} {
         set d $q($n)
@@ -140,16 +139,16 @@ proc latch {v} {
         via1 $xd [g $d yt] h
         via2 $xd [g $d yt]
         vw m3 $xd [g $d yt] 1.0 0.3
-        foreach c {0 2} {foreach y {-1.0 -2.38} {apply $tap [col $d $c] $y; via1 [col $d $c] $y}}
+        foreach c {0 2} {foreach y [list $ys $yt] {apply $tap [col $d $c] $y; via1 [col $d $c] $y}}
         set yd [expr {$n == 0 || $n == 3 ? $yo : $yi}]
         apply $tap [col $d 1] $yd; via1 [col $d 1] $yd
     }
-    # The columns are bare li, contacted only under their bar, because full-height
-    # metal 1 columns would add about 0.3 pF/mm of drain to source coupling.
-    # drain bars at the strip ends, one source bar between them
+    # The columns are bare li, contacted only under their bars, because full-height
+    # metal 1 columns raise the drain to source coupling of a unit from 0.2 to 0.5 fF.
+    # drain bars between two source bars
     hw m2 $yxn -4.77 3.34 $wn
     hw m2 $yxp -3.34 4.77 $wn
-    foreach y {-1.0 -2.38} {hw m2 $y -3.83 3.83 $wn}
+    foreach y [list $ys $yt] {hw m2 $y -3.83 3.83 $wn}
 
     # tail halves at the sides, cross-coupled PMOS in the middle
     set bare {viasrc 0 viadrn 0}
