@@ -11,10 +11,12 @@ XMin2n track hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XMin2p track hold vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * late release of the bottom plate
-* late falls about 0.15 ns after track rises, slowed by the 34 fF load
-XMin3n late track vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* late falls about 0.14 ns after track rises. The delay comes mostly from the long NMOS, which
+* costs less energy than a larger capacitor. The 14 fF capacitor stays, because without it the
+* keeper's overlap drags late below ground as the bottom plate falls at the hold edge.
+XMin3n late track vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMin3p late track vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCdelay late vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCdelay late vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * boost capacitor, 660 fF
 * about eight times the load on the gate and top nodes, so the switch sees Vgs near 0.88 vdda
@@ -28,16 +30,18 @@ XMcharge vdda gate boost_top boost_top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.5
 * bottom plate held through the start of track
 * While the boost PMOS charges the gate node, the bottom plate must not float, or the
 * capacitor is pulled below ground and the devices on boost_bot and pgate see vdd plus
-* that dip. Mkeep carries the gate charging current, up to 0.7 mA at ff.
-XMkeep boost_bot late vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* that dip. Mkeep carries the gate charging current, up to 0.7 mA at ff. At 8 um the dip stays
+* under 0.13 V at ss, and its gate is the largest load on late.
+XMkeep boost_bot late vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * gate pull-down, two cascodes
 * The gate reaches vin + 0.88 vdd, 3.3 V at ff with a 1.5 V input. Mdown3 takes its gate
 * from boost_top, which equals the gate in track and vdda in hold, so upper stays a
 * threshold below the gate and Mdown2 holds the rest. A single cascode on vdda leaves
 * vin + 0.88 vdd - vdd + Vt across itself, 2 V at ss.
-XMdown3 gate boost_top upper vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMdown2 upper vdda mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The node upper is charged from the gate every cycle, so the cascodes are no wider than Mdown1.
+XMdown3 gate boost_top upper vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdown2 upper vdda mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdown1 mid hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * boost PMOS and its gate drive, small except the boost PMOS
@@ -50,8 +54,8 @@ XMstart pgate track boost_bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 XMfollow pgate gate boost_bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost capacitor follows vin during track
-* wide, so the bottom plate reaches vin soon after Mkeep lets go
-XMin vin gate boost_bot vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* twice the first width, so the bottom plate reaches vin soon after Mkeep lets go
+XMin vin gate boost_bot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * switches, one per top plate, under 200 Ohm at ss
 XMsw0 top0 gate vin vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
