@@ -8,41 +8,43 @@
 XMin1n hold sample vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMin1p hold sample vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMin2n track hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMin2p track hold vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMin2p track hold vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * late release of the bottom plate
 * late falls about 0.14 ns after track rises. The delay comes mostly from the long NMOS, which
 * costs less energy than a larger capacitor. The 14 fF capacitor stays, because without it the
 * keeper's overlap drags late below ground as the bottom plate falls at the hold edge.
 XMin3n late track vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMin3p late track vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Min3p is narrow, so the keeper turns on only after the gate pull-down has turned the switch off.
+XMin3p late track vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCdelay late vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
-* boost capacitor, 660 fF
-* about eight times the load on the gate and top nodes, so the switch sees Vgs near 0.88 vdda
-XCboost boost_top boost_bot sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* boost capacitor, 460 fF
+* The switch sees Vgs near 0.87 vdda. A larger capacitor buys little drive and costs energy,
+* because the charge it hands to the gate node is drawn again from vdda every cycle.
+XCboost boost_top boost_bot sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * recharge during hold
 * the PMOS bodies sit on boost_top, the highest node, and share one n-well
-XMbot boost_bot hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbot boost_bot hold vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMcharge vdda gate boost_top boost_top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bottom plate held through the start of track
 * While the boost PMOS charges the gate node, the bottom plate must not float, or the
 * capacitor is pulled below ground and the devices on boost_bot and pgate see vdd plus
 * that dip. Mkeep carries the gate charging current, up to 0.7 mA at ff. At 8 um the dip stays
-* under 0.13 V at ss, and its gate is the largest load on late.
+* under 0.15 V at ss, and its gate is the largest load on late.
 XMkeep boost_bot late vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * gate pull-down, two cascodes
-* The gate reaches vin + 0.88 vdd, 3.3 V at ff with a 1.5 V input. Mdown3 takes its gate
+* The gate reaches vin + 0.87 vdd, 3.2 V at ff with a 1.5 V input. Mdown3 takes its gate
 * from boost_top, which equals the gate in track and vdda in hold, so upper stays a
 * threshold below the gate and Mdown2 holds the rest. A single cascode on vdda leaves
-* vin + 0.88 vdd - vdd + Vt across itself, 2 V at ss.
-* The node upper is charged from the gate every cycle, so the cascodes are no wider than Mdown1.
+* vin + 0.87 vdd - vdd + Vt across itself, 2 V at ss.
+* The node upper is charged from the gate every cycle, so the cascodes stay narrow.
 XMdown3 gate boost_top upper vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdown2 upper vdda mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdown1 mid hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdown1 mid hold vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * boost PMOS and its gate drive, small except the boost PMOS
 * Mshield, its gate on vss, keeps Mpre's gate overlap off pgate and its drain a threshold
