@@ -53,10 +53,28 @@ Slow tracking after the stress fixes
    which gives 13.1 mV there (``sampler_stress`` at ss with ``temp = 85``) and 5.8 mV at the
    sign-off ss corner.
 
-Rail overshoot at ff
-   At ff the clock edges of every CMOS stage in the sampler overshoot the 1.98 V rail by 15 to
-   70 mV for a few tens of picoseconds, so ``max_stress_v`` reads 2.05 V there even on the input
-   inverters. The row stays open in ``signoff/pending`` with its figure.
+Overstress at ff
+   At ff the limit equals the supply, so no node that is driven to a rail may overshoot it at
+   all. ``max_stress_v`` reads 2.05 to 2.06 V there. The largest figure is on ``XMstart``, between
+   gate and drain: as ``late`` falls, the current that charges the switch gate flows through the
+   half-released keeper and pulls the bottom plate, and ``pgate`` with it, 50 to 70 mV below vss
+   while ``track`` sits at 1.98 V. Several other devices read 2.02 to 2.05 V at the same corner,
+   from the switch gate dipping below ground at the track edge, from ``late`` pulled below ground
+   at the hold edge and from the input inverter's own overshoot on ``hold``. A three times wider
+   input inverter made it worse (2.033 V on its own devices). Sizing alone does not bring the row
+   to 1.98 V, and the row stays open in ``signoff/pending`` with its figure.
+
+Energy of the mended sampler
+   The keeper, delay capacitor, wider input device and larger boost capacitor raised the pair's
+   vdda energy from 0.554 to 1.154 pJ a conversion (tt, 100 MS/s, a temporary deck that integrates
+   the samplers' own supply over ten conversions of the ``sampler_sfdr`` setup, schematic; the deck
+   is not kept). The keeper was halved to 8 um, the delay capacitor cut to 14 fF with a longer
+   delay inverter, the input device and pull-down cascodes cut to 4 um, the boost capacitor to
+   460 fF and the buffers narrowed, which gives 0.851 pJ. Removing the delay capacitor altogether
+   let the keeper's overlap pull ``late`` below ground (2.08 V on the delay inverter at tt), and a
+   smaller or earlier keeper let the bottom plate dip to -0.22 V at ss. After the cut, SFDR is
+   71.3, 71.7 and 69.2 dB, the hold error 1.89, 6.39 and 2.92 mV and the stress 1.890, 1.764 and
+   2.060 V at tt, ss and ff (``sampler_sfdr`` and ``sampler_stress``, schematic).
 
 Trials that did not work
    A short start pulse to ground stalled the boost PMOS gate near 1.3 V, tying that gate to the
