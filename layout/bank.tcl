@@ -109,10 +109,10 @@ proc padrows {name} {
 proc latch {v} {
     cellname create latch_$v
     load latch_$v
-    lassign {-6.75 -7.25 -8.05} x1 x2 x3
+    lassign {-7.0 -8.2 -7.6} ya yb x3
     set c1 -11.8
     lassign {-12.35 -12.85 -13.35 -13.85} hv hm hq hk
-    lassign {-18.25 -17.75 -18.75} ga gb gc
+    lassign {-17.2 -18.25 -18.75} ga gb gc
     lassign {-22.0 -22.5 -23.05} b1 b2 b3
     set bottom -29.1
     set yr [expr {$bottom + 0.3}]
@@ -167,7 +167,7 @@ proc latch {v} {
         hw m2 -5.3 [expr {-$s * 4.41}] [expr {-$s * 3.13}]
         hw m2 -6.4 [expr {-$s * 4.89}] [expr {-$s * 2.65}]
         via2 $xt $yt; vw m3 $xt -5.3 $yt 0.3; via2 $xt -5.3
-        via2 $xv -6.4; via2 $xv 0.2; via1 $xv 0.2; vw m3 $xv $hv 0.2 0.3; via2 $xv $hv
+        via2 $xv -6.4; via2 $xv 0.2; via1 $xv 0.2; vw m3 $xv -6.4 0.2 0.3
     }
     set cp(1) [dev XL${v}cpl p lat_cp -1.78 -6.32 0 topc 0 {*}$bare]
     set cp(-1) [dev XL${v}cpr p lat_cp 0 -6.32 1 topc 0 {*}$bare]
@@ -207,17 +207,21 @@ proc latch {v} {
     hw m1 $yk [fin $ckn(1) 0] [fin $ckn(-1) 0] 0.23
     via1 0 $yk h; via2 0 $yk
     vw m3 0 $bottom $yk 0.3
-    hw m2 $hk -2.0 2.0 $wn
-    hw m2 $b3 -2.0 2.0 $wn
-    foreach x {-2.0 2.0} {via2 $x $x3; vw m3 $x $b3 $x3 0.3; via2 $x $hk; via2 $x $b3}
+    hw m2 $hk -0.65 0.65 $wn
+    hw m2 $b3 -0.65 0.65 $wn
+    foreach x {-0.65 0.65} {vw m3 $x $b3 $hk 0.3; via2 $x $hk; via2 $x $b3}
+    # The spine runs on past the upper cross-coupling line as far as it runs past the
+    # lower one, so that rn and rp see the same clkb crossing.
+    via2 0 $x3; vw m3 0 $hk -6.7 0.3; via2 0 $hk
 
     # vdda rail, SR PMOS sources
     rect m1 -6.2 -0.2 6.2 0.6
     for {set x -4.0} {$x <= 4.01} {set x [expr {$x + 0.5}]} {mcon $x 0}
-    hw m2 $hv -4.87 4.87
+    hw m2 $hv -5.6 5.6
 
-    # vdda shields at the cell edges keep the neighbouring latch's x drops off xn and xp
-    foreach x {-5.6 5.6} {vw m3 $x -9.6 0.2 0.3; via2 $x 0.2; via1 $x 0.2}
+    # vdda shields at the cell edges keep the neighbouring latch's x drops off xn and xp,
+    # and they feed the SR PMOS line
+    foreach x {-5.6 5.6} {vw m3 $x $hv 0.2 0.3; via2 $x 0.2; via1 $x 0.2; via2 $x $hv}
 
     # vss rail and spines
     rect m1 -6.2 $bottom 6.2 [expr {$bottom + 0.55}]
@@ -239,24 +243,31 @@ proc latch {v} {
         }
 
         # r: cp drain, cn drain, rr drain, SR gate
+        # The r nodes leave the centre on columns of their own and drop clear of the clock
+        # spine, because every fF between rn and rp or clkb slows the regeneration.
         set xr [col $d 1]
-        apply $tap $xr -5.35; via1 $xr -5.35; via2 $xr -5.35
-        vw m3 $xr $ga -5.35 0.3
-        apply $tap $xr -9.6; via1 $xr -9.6; via2 $xr -9.6
-        via2 $xr [expr {$s == 1 ? $x2 : $x1}]
-        via2 $xr $ga
+        set xu [expr {$m * 1.55}]
+        set xd [expr {$m * 2.2}]
+        apply $tap $xr -5.35; via1 $xr -5.35
+        vw m2 $xr -5.6 -5.35 0.26; hw m2 -5.6 $xr $xu 0.26
+        via2 $xu -5.6; vw m3 $xu -9.6 -5.6 0.3; via2 $xu -9.6
+        apply $tap $xr -9.6; via1 $xr -9.6
+        via2 $xd -9.6; via2 $xd $ga
+        vw m3 $xd $ga -9.6 0.3
         hw m2 -9.6 $xr [col $rr($s) 1] $wn
         apply $tap [col $rr($s) 1] -9.6; via1 [col $rr($s) 1] -9.6
 
         # cross-coupled gates: cp and cn of one side share a column
         set xg [fin $d 0]
         set xk [fin $cn($s) 0]
-        vw m1 $xg -8.4 [g $d yb] 0.23
-        rect m1 [expr {min($xg, $xk) - 0.115}] -8.6 [expr {max($xg, $xk) + 0.115}] -8.2
-        vw m1 $xk [g $cn($s) yt] -8.4 0.23
-        set yg [expr {$s == 1 ? $x1 : $x2}]
+        set gw 0.23
+        vw m1 $xg -8.4 [g $d yb] $gw
+        rect m1 [expr {min($xg, $xk) - $gw / 2.}] -8.6 [expr {max($xg, $xk) + $gw / 2.}] -8.2
+        vw m1 $xk [g $cn($s) yt] -8.4 $gw
+        set yg [expr {$s == 1 ? $ya : $yb}]
         via1 $xg $yg
-        hw m2 $yg $xg [expr {-$xr}] $wn
+        hw m2 $yg $xg [expr {-$xu}] $wn
+        via2 [expr {-$xu}] $yg
 
         # reset gates to clkb, sources to vss
         foreach d [list $rr($s) $rx($s)] {vw m1 [fin $d 0] [g $d yt] $x3 0.23; via1 [fin $d 0] $x3}
@@ -278,7 +289,7 @@ proc latch {v} {
         vw m1 [fin $a 0] [g $c yt] [g $a yb] 0.23
         vw m1 [fin $b 0] [g $e yt] [g $b yb] 0.23
         via1 [fin $a 0] $ga
-        hw m2 $ga $xr [fin $a 0] $wn
+        hw m2 $ga $xd [fin $a 0] $wn
         via1 [fin $b 0] [expr {$s == 1 ? $gc : $gb}]
 
         # SR NMOS: vss and q down to b
