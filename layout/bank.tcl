@@ -109,7 +109,7 @@ proc padrows {name} {
 proc latch {v} {
     cellname create latch_$v
     load latch_$v
-    lassign {-7.0 -8.2 -7.6} ya yb x3
+    lassign {-6.6 -8.6 -7.6} ya yb x3
     set c1 -11.8
     lassign {-12.35 -12.85 -13.35 -13.85} hv hm hq hk
     lassign {-17.2 -18.25 -18.75} ga gb gc
@@ -212,7 +212,7 @@ proc latch {v} {
     foreach x {-0.65 0.65} {vw m3 $x $b3 $hk 0.3; via2 $x $hk; via2 $x $b3}
     # The spine runs on past the upper cross-coupling line as far as it runs past the
     # lower one, so that rn and rp see the same clkb crossing.
-    via2 0 $x3; vw m3 0 $hk -6.7 0.3; via2 0 $hk
+    via2 0 $x3; vw m3 0 $hk -6.3 0.3; via2 0 $hk
 
     # vdda rail, SR PMOS sources
     rect m1 -6.2 -0.2 6.2 0.6
@@ -260,7 +260,7 @@ proc latch {v} {
         # cross-coupled gates: cp and cn of one side share a column
         set xg [fin $d 0]
         set xk [fin $cn($s) 0]
-        set gw 0.23
+        set gw 0.14
         vw m1 $xg -8.4 [g $d yb] $gw
         rect m1 [expr {min($xg, $xk) - $gw / 2.}] -8.6 [expr {max($xg, $xk) + $gw / 2.}] -8.2
         vw m1 $xk [g $cn($s) yt] -8.4 $gw
