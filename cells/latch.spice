@@ -18,11 +18,13 @@ XMin_n xp inn top vdda sky130_fd_pr__pfet_01v8 w=7 l=0.2 ad=2.03 as=2.03 pd=14.5
 
 * cross-coupled pair, small NMOS so the PMOS side can lift rp and rn
 * The PMOS are low threshold (l=0.35 is the kit minimum) because at ss, -40 C a
-* standard PMOS conducts only once xn and xp have risen about 1 V.
+* standard PMOS conducts only once xn and xp have risen about 1 V. The NMOS are
+* low threshold too, because rn and rp regenerate around 0.7 V, where a standard
+* NMOS at ss, -40 C barely conducts.
 XMcp_n rn rp xn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcp_p rp rn xp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcn_n rn rp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMcn_p rp rn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMcn_n rn rp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMcn_p rp rn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * reset low
 XMrx_n xn clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

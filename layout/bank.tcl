@@ -14,7 +14,7 @@ set size(pre_nor_n)   {0.5 0.15 1}  ;# XMnor1_n, XMnor2_n
 set size(lat_in)      {1.75 0.2 2}  ;# XMin_p, XMin_n: two units each, w=7
 set size(lat_tail)    {2 0.15 4}    ;# XMtail, two halves, w=16
 set size(lat_cp)      {1 0.35 1 lvt} ;# XMcp_n, XMcp_p, low threshold
-set size(lat_cn)      {1.5 0.15 1}  ;# XMcn_n, XMcn_p
+set size(lat_cn)      {1.5 0.15 1 lvt} ;# XMcn_n, XMcn_p, low threshold
 set size(lat_reset)   {0.5 0.15 1}  ;# XMrx_*, XMrr_*
 set size(lat_ck_p)    {1 0.15 1}    ;# XMck_p, two mirrored halves, w=2
 set size(lat_ck_n)    {0.5 0.15 1}  ;# XMck_n, two mirrored halves, w=1

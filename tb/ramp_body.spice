@@ -1,7 +1,10 @@
 * freqdual-sar converter on a full-scale ramp
 
-* KLU and a step ceiling of 200 ps (fast mode) run about three times faster than the default solver at a
-* 20 ps ceiling, with under 1 mV of difference on the top plates
+* KLU and a step ceiling of 100 ps run about three times faster than the default solver at a 20 ps
+* ceiling. A 200 or 400 ps ceiling let the comparators decide wrongly up to 14 mV from a threshold
+* in slow mode at ff, which read as a missing code. At 100 ps one decision in three stretches of
+* nine conversions there still went wrong, 6 mV from its threshold, and none at 50 ps, which costs
+* about 1.6 times as much.
 .option klu
 * Bypass reuses a device's last evaluation while its terminals stay within tolerance. On ramp_fast
 * at tt it cut the CPU time by about a fifth with the same codes, energy within 0.1 % and the fine

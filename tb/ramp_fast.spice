@@ -4,7 +4,7 @@
 .param reset_clocks=4
 .include $ROOT/tb/ramp_body.spice
 
-.tran 200p {tstop}
+.tran 100p {tstop}
 
 .control
 save v(src_p) v(src_n) v(vdda_src) v(vddd_src) i(vdda) i(vddd) i(vrefp)

@@ -4,8 +4,7 @@
 .param reset_clocks=4
 .include $ROOT/tb/ramp_body.spice
 
-* quiet stretches are four times longer than in fast mode, so the step ceiling is raised
-.tran 400p {tstop}
+.tran 100p {tstop}
 
 .control
 save v(src_p) v(src_n) v(vdda_src) v(vddd_src) i(vdda) i(vddd) i(vrefp)
