@@ -133,11 +133,13 @@ the logic bench and the logic flow, which are not built yet.
      - At ss, 1.62 V and -40 C the interpolated coarse decision rests on a preamplifier difference
        that has collapsed to about 7 mV when the latch's PMOS pair engages, and extraction adds
        capacitance exactly on these nets.
-     - The compared nets are drawn as mirror images (matched within 0.05 fF). The extracted bank
-       still misses 1.5 ns, mostly through the latch's own wiring, so the row stays open after
-       three recorded attempts on the drawn latch (see the failures). A latch floorplan with the
-       reset and set-reset devices beside the input pair, and more gain at engagement, is the
-       next step.
+     - The compared nets are drawn as mirror images (matched within 0.05 fF), and the output
+       lines of neighbouring preamplifiers are shielded from each other. The latch floorplan was
+       redrawn twice and the cross-coupled NMOS are low-threshold devices. The extracted bank
+       still takes up to 1.95 ns, through the wiring of the latch outputs and the preamplifier
+       outputs, so the row stays open with its attempts recorded in the failure notes. Wider
+       cross-coupled and set-reset devices in a taller latch are the next step (1.68 ns on the
+       edited netlist).
      - ``bank_decision`` on the extracted bank (both temperatures at ss), ``bank.toml`` at twelve
        corners, and the systematic-offset row.
    * - C2
@@ -145,8 +147,9 @@ the logic bench and the logic flow, which are not built yet.
      - With 0.6 V a side of over-range input the sampler's devices saw up to 2.56 V at ff, most of
        it at the start of track, where the boost capacitor's bottom plate floated.
      - The bottom plate is held on vss until a delayed track signal releases it, the gate
-       pull-down has two cascodes, and the precharge device is shielded. The rail overshoot of
-       every CMOS stage at 1.98 V still reads 2.05 V at ff, and that row is open.
+       pull-down has two cascodes, and the precharge device is shielded. At ff the limit equals
+       the supply, and several devices still read 2.02 to 2.06 V, the largest where the keeper's
+       release pulls the bottom plate below ground, so that row is open.
      - ``sampler_stress`` rows ``sampler_stress`` (largest device voltage) and ``sampler_hold``
        (held sample within half an LSB) at every corner.
    * - C3
@@ -173,8 +176,10 @@ the logic bench and the logic flow, which are not built yet.
      - moderate
      - At ss and -40 C a capacitance imbalance of 0.15 fF between two compared nets equals the
        2 mV overdrive, and a row at tt would pass a layout that fails at ss.
-     - Compared nets matched within 0.05 fF in the drawn bank. The systematic offset is judged at
-       ss, 1.62 V, -40 C by an exact search of every threshold.
+     - Compared nets matched within 0.05 fF in the drawn bank, and vdda shields between the output
+       lines of neighbouring preamplifiers, whose coupling had put up to 8 mV on the end latches.
+       The systematic offset is judged at ss, 1.62 V, -40 C by an exact search of every
+       threshold. It reads 2.2 mV against the 1 mV bound, so the row is open.
      - Own row ``bank_systematic_offset`` (``bank_offset`` with ``exact = 1`` at ss).
    * - C7
      - serious

@@ -93,6 +93,17 @@ Ramp simulation too slow for its CPU budget
    step count and the factor time by about three, with under 1 mV of difference on the top
    plates over the first 30 ns.
 
+Wrong decisions at a coarse step ceiling
+   With the extracted bank the slow-mode ramp at ff lost code 53. Nine conversions around it,
+   simulated again with the same deck, decided four thresholds wrongly at the 400 ps step ceiling,
+   2 to 3 mV on the wrong side, and two at 200 ps, up to 14 mV, but none at 20 or 50 ps. The
+   default relative tolerance of 0.1% is about 2 mV on a 1.8 V preamplifier output, the size of
+   the difference that the latches resolve, so long steps through the discharge let such errors
+   decide. Both ramps now run at a 100 ps ceiling, which costs about
+   15% more than 400 ps. One wrong decision, 6 mV from its threshold, remained at 100 ps in three
+   such stretches at ff, and a 50 ps ceiling (about 1.6 times the CPU of 100 ps) would make the
+   slow ramp at ss the longest run of CI by far.
+
 Fine-code margin read at the end of the comparison
    The fine-code margin is read against the top-plate value at the fine comparator edge, so it
    cannot fall below zero and a code still moving at the edge reads 0. Reading the settled value
@@ -207,16 +218,45 @@ Three attempts at a faster drawn latch
 
    On the schematic, the same changes and a stronger set-reset pull-up were each within 0.03 ns of
    the original 1.26 ns or slower, because the latch-internal wiring that dominates the drawn bank
-   is absent there. The next step is a latch floorplan with the reset and set-reset devices beside
-   the input and cross-coupled pairs, which is listed in ``signoff/pending``.
+   is absent there.
+
+Where the drawn bank loses its time
+   Deleting groups of wiring capacitors from the extracted netlist shows what the 0.8 ns between
+   the extracted bank and the same netlist without wiring (1.15 ns worst at ss, -40 C) is made of.
+   The wiring of rn and rp alone costs 0.43 ns, the preamplifier outputs 0.5 ns, the clock nets
+   0.23 ns and xn, xp and top 0.1 to 0.14 ns each. At ss and -40 C the latch input pair conducts
+   only once the preamplifier outputs are down to about 0.4 V, xn and xp then rise together to
+   the rail, and rn and rp take 0.6 ns to regenerate from about 0.7 V, where the cross-coupled
+   NMOS barely conducts. A decision that raises dec takes 0.2 to 0.45 ns longer than one that
+   lowers it, because dec rises through both halves of the set-reset latch.
+
+   The latch floorplan was redrawn in two steps. Bare local-interconnect columns on the internal
+   devices took top from 12.7 to 8.9 fF and xn from 5.9 to 5.0 fF. The r nodes got their own
+   columns, the clock a centre spine, and the cross-coupling lines 1 um either side of clkb, which
+   took rn from 6.2 to 5.4 fF and the rn-rp coupling from 1.44 to 0.57 fF. Each step gained only
+   0.01 to 0.05 ns. The cross-coupled NMOS are now low-threshold devices of the same size, which
+   fit the drawn latch and took the worst case from 2.17 to 2.02 ns on the edited netlist. Larger
+   devices were tried on the edited netlist and need a taller latch: low-threshold cross-coupled
+   NMOS and PMOS 2 um wide gave 1.85 ns, set-reset devices twice as wide as well 1.73 ns, the PMOS
+   3 um wide 1.68 ns, and a low-threshold input pair 1.63 ns with two cases deciding wrongly.
+   Halving the latch tail to 8 um, which would save energy, cost 0.14 ns. The drawn bank now
+   takes 1.31 to 1.95 ns at ss and -40 C and up to 1.80 ns at 85 C, where one case does not decide.
 
 Systematic offsets of the extracted bank
-   Without mismatch the extracted bank reads up to 7.8 mV at the end latches (coarse 1 -7.8 and
-   coarse 7 +5.9 mV at tt, fine 7 +7.2 mV at ss) and -1.3 to -3.1 mV at latches L3 and L5 at tt,
-   although the compared nets match within 0.05 fF. The end latches sit beside the dummies, whose
-   one-sided decisions couple into the neighbouring nets every cycle. L1, the interpolating latch
-   nearest the left end, reads zero. These offsets exceed the 2 mV overdrive of ``bank_delay``,
-   which is why its end cases do not decide at any corner.
+   Without mismatch the first drawn bank read up to 8 mV at the end latches (coarse 1 -8.0,
+   fine 1 -6.7, fine 7 +5.0 and coarse 7 +6.2 mV at tt), although each preamplifier's two nets
+   matched within 0.05 fF. Over every interpolating latch the output lines of two neighbouring
+   preamplifiers ran side by side and crossed each other's drops, with 1.15 to 1.25 fF between
+   them. Inside the bank such a coupling reaches both nets that a latch compares alike, but the
+   end preamplifiers have no neighbour on their outer side. Moving the nine couplings between
+   different preamplifiers' nets to ground in the extracted netlist took fine 1 from -6.7 to
+   -1.1 mV, and deleting all wiring gave -1.2 mV, the dummies' own share. The drops are now
+   minimum-width metal 2, which couples less where it passes under the other line, the drops to
+   the lower line stop short of the upper one, and vdda shields lie between the lines over the
+   interpolating latches and the dummies. The coupling between neighbouring preamplifiers fell to
+   0.38 to 0.46 fF. The largest offset is now 2.4 mV at tt (fine 1) and 2.2 mV at ss, 1.62 V,
+   -40 C (fine 7), against 8.0 and 5.9 mV before. The latches of one variant read about 1 mV above
+   those of the other, because the xn and xp of each variant differ by 0.06 fF.
 
 Converter rows lost with the extracted bank
    The first CI run with the extracted bank in the converter benches missed three rows that the

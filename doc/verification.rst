@@ -110,45 +110,45 @@ shortest bench was run there once. The comparator bank's crossings are corners o
      - 1.62 V, -40 C
      - 1.98 V, 85 C
    * - SFDR, dB (at least 50)
-     - 68.23
-     - 74.18
-     - 80.05
-     - 82.48
-     - 74.02
-     - 81.50
-     - 71.62
-     - 81.00
-     - 71.66
+     - 66.57
+     - 71.53
+     - 76.70
+     - 78.02
+     - 69.93
+     - 75.22
+     - 68.61
+     - 76.81
+     - 68.65
    * - Largest device voltage, V (at most 1.98)
-     - 1.831
-     - 1.716
-     - **2.055**
-     - 1.726
-     - 1.736
-     - 1.740
-     - 1.796
-     - 1.762
-     - **2.160**
+     - 1.813
+     - 1.700
+     - **2.065**
+     - 1.744
+     - 1.721
+     - 1.761
+     - 1.774
+     - 1.829
+     - **2.136**
    * - Held sample error, mV (at most 12.5)
-     - **13.09**
-     - 2.63
-     - 2.87
-     - 1.82
-     - 2.77
-     - 1.68
-     - 3.75
-     - 1.74
-     - 2.76
+     - **13.93**
+     - 2.53
+     - 2.78
+     - 1.88
+     - 2.84
+     - 1.75
+     - 4.17
+     - 1.90
+     - 2.48
    * - Bit-5 step, mV (760 to 840)
      - 804.14
-     - 793.68
-     - 794.17
+     - 793.67
+     - 794.16
      - 800.82
      - 800.46
      - 799.04
      - 798.59
      - 793.04
-     - 804.97
+     - 804.96
    * - Array gain (0.9501 to 0.9782)
      - 0.9708
      - 0.9584
@@ -180,15 +180,15 @@ shortest bench was run there once. The comparator bank's crossings are corners o
      - 0
      - 0
 
-The DAC and latch rows come from a ``make crossings`` run before the sampler's over-range mend,
-and the sampler rows from ``signoff sim mk/crossings.toml sampler_sfdr sampler_stress`` after it.
-Bit steps 4 to 0 stay within 0.6 % of their ideal values at every crossing. The misses are the
-ones already open at the locked corners. The MSB settling misses at 1.62 V and -40 C with slow
-NMOS (sf_cold, and ss with low passives), for the same reason as at ss: the input buffers ahead of
-the drivers and the weak last-stage NMOS on vrefn. The sampler's largest device voltage misses at
-both 1.98 V crossings, through the rail overshoot of its CMOS stages. The held sample misses by
-0.6 mV at ss, 1.62 V and 85 C, where the delayed start of tracking costs most. No crossing failed
-a block that works at the locked corners.
+All rows come from one ``make crossings`` run with the present sampler and latch. Bit steps 4
+to 0 stay within 0.6 % of their ideal values at every crossing. The misses are the ones already
+open at the locked corners. The MSB settling misses at 1.62 V and -40 C with slow NMOS (sf_cold,
+and ss with low passives), for the same reason as at ss: the input buffers ahead of the drivers
+and the weak last-stage NMOS on vrefn. The sampler's largest device voltage misses at both 1.98 V
+crossings, for the reasons given in the failure notes for ff. The held sample misses by 1.4 mV at
+ss, 1.62 V and 85 C, where the delayed start of tracking costs most. The sampler's energy cut
+lowered SFDR by 1.7 to 6.3 dB at the crossings and raised this error from 13.1 mV. No crossing failed a block that
+works at the locked corners.
 
 The bank's decision time at 2 mV overdrive was first run on the schematic at all twelve corners
 of ``signoff/bank.toml``, with the latch as it was before its cross-coupled PMOS became

@@ -12,7 +12,7 @@ set size(pre_clkb_n)  {0.5 0.15 1}  ;# XMclkb_n
 set size(pre_nor_p)   {2 0.15 1}    ;# XMnor1_p, XMnor2_p in series
 set size(pre_nor_n)   {0.5 0.15 1}  ;# XMnor1_n, XMnor2_n
 set size(lat_in)      {1.75 0.2 2}  ;# XMin_p, XMin_n: two units each, w=7
-set size(lat_tail)    {2 0.15 4}    ;# XMtail, two halves, w=16
+set size(lat_tail)    {2 0.15 3}    ;# XMtail, two halves, w=12
 set size(lat_cp)      {1 0.35 1 lvt} ;# XMcp_n, XMcp_p, low threshold
 set size(lat_cn)      {1.5 0.15 1 lvt} ;# XMcn_n, XMcn_p, low threshold
 set size(lat_reset)   {0.5 0.15 1}  ;# XMrx_*, XMrr_*
@@ -153,10 +153,10 @@ proc latch {v} {
     # tail halves at the sides, cross-coupled PMOS in the middle
     set bare {viasrc 0 viadrn 0}
     set tl [dev XL${v}taill p lat_tail -5.3 -7.67 0 {*}$bare]
-    set tr [dev XL${v}tailr p lat_tail 2.24 -7.67 1 {*}$bare]
+    set tr [dev XL${v}tailr p lat_tail 2.72 -7.67 1 {*}$bare]
     foreach {d side} [list $tl x1 $tr x2] {
         foreach i {1 3} {apply $tap [col $d $i] -5.3; via1 [col $d $i] -5.3}
-        foreach i {0 2 4} {apply $tap [col $d $i] -6.4; via1 [col $d $i] -6.4}
+        foreach i {0 2} {apply $tap [col $d $i] -6.4; via1 [col $d $i] -6.4}
         gates $d $side
         set xo [g $d $side]
         vw m1 $xo $x3 [g $d yb] 0.23
