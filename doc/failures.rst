@@ -263,8 +263,11 @@ Converter rows lost with the extracted bank
    schematic bank met. Fast-mode power at tt rose from 2.159 to 2.556 mW (25.6 pJ a conversion),
    all of it on vdda (12.4 to 16.4 pJ), which is what 1.13 pF of bank wiring, the bank's clock
    nets, and the sampler's larger boost capacitor, keeper and delay capacitor add. In slow mode at
-   ff one code went missing. Those rows are pending with their figures, and the split of the extra
-   energy between the bank and the sampler is not measured yet.
+   ff one code went missing. The sampler's share was then measured at 0.60 pJ of the 4 pJ, so
+   about 3.4 pJ came with the extracted bank. The sampler's energy cut (0.30 pJ), the lighter
+   latch wiring and a 12 um latch tail in place of 16 um (0.23 pJ) brought fast mode to 24.87 pJ
+   (2.487 mW) at tt (``ramp_fast``). The missing code was the step ceiling of the ramp described
+   under the converter testbench; at a 100 ps ceiling the slow ramp at ff misses none.
 
 Conversion logic
 ----------------

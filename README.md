@@ -169,8 +169,10 @@ L6 P3 Ld3), so each interpolating latch lies between the two preamplifiers it re
 preamplifier input pairs are common-centroid quads in two mirrored rows with dummies at the ends,
 the latch input pairs are common-centroid, and two latch variants with swapped input roles
 alternate along the row, so the two nets that each latch compares see the same wire. The output
-bus runs on metal 4 above the row and the clocks, the mode line and the inputs under it, with the
-clock drivers centred below L3. `make layout-png` redraws the picture below with
+bus runs on metal 4 above the row, fed by minimum-width metal 2 drops, with vdda shields between
+its two lines wherever the outputs of neighbouring preamplifiers run side by side (over the
+interpolating latches and the dummies). The clocks, the mode line and the inputs run under the
+row, with the clock drivers centred below L3. `make layout-png` redraws the picture below with
 `layout/bank_png.py`.
 
 ![Comparator bank layout](doc/bank_layout.png)
@@ -178,9 +180,9 @@ clock drivers centred below L3. `make layout-png` redraws the picture below with
 `signoff/bank.toml` judges the drawn bank alone: DRC in KLayout's and Magic's decks, LVS and the
 decision-time row at twelve corners (the three locked ones and nine crossings of process,
 supply, temperature and passives). `signoff/freqdual.toml` simulates the extracted bank in every
-bench that includes it. The extracted bank is slower than the schematic and has systematic offsets
-at its end latches, so its rows stand in `signoff/pending` with their figures (see
-`doc/failures.rst`).
+bench that includes it. The extracted bank is slower than the schematic, mostly through the
+wiring of the latch outputs and of the preamplifier outputs, and its decision-time and
+systematic-offset rows stand in `signoff/pending` with their figures (see `doc/failures.rst`).
 
 ## Layout of the repository
 
