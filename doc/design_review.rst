@@ -136,7 +136,7 @@ the logic bench and the logic flow, which are not built yet.
      - The compared nets are drawn as mirror images (matched within 0.05 fF), and the output
        lines of neighbouring preamplifiers are shielded from each other. The latch floorplan was
        redrawn twice and the cross-coupled NMOS are low-threshold devices. The extracted bank
-       still takes up to 1.95 ns, through the wiring of the latch outputs and the preamplifier
+       still takes up to 1.99 ns, through the wiring of the latch outputs and the preamplifier
        outputs, so the row stays open with its attempts recorded in the failure notes. Wider
        cross-coupled and set-reset devices in a taller latch are the next step (1.68 ns on the
        edited netlist).
@@ -157,7 +157,9 @@ the logic bench and the logic flow, which are not built yet.
      - One converter ramp costs 15 to 25 CPU-minutes here and up to 57 minutes on a slower machine,
        and the extracted bank and the new benches add to that.
      - Device bypass in the converter benches (19% less CPU on the ramp at tt with the same 128
-       codes), faults aimed at short benches, and ``minutes`` set for a machine twice as slow.
+       codes), faults aimed at short benches, and ``minutes`` set for a machine twice as slow. The
+       clean-clone CI run on commit 74b7fbe took 20.5 minutes of wall time and about 147
+       CPU-minutes, its longest run the slow ramp at ss (18.8 minutes).
      - CPU minutes of each bench and the wall time of ``.ci/run`` in the verification notes.
    * - C4
      - moderate
@@ -179,7 +181,7 @@ the logic bench and the logic flow, which are not built yet.
      - Compared nets matched within 0.05 fF in the drawn bank, and vdda shields between the output
        lines of neighbouring preamplifiers, whose coupling had put up to 8 mV on the end latches.
        The systematic offset is judged at ss, 1.62 V, -40 C by an exact search of every
-       threshold. It reads 2.2 mV against the 1 mV bound, so the row is open.
+       threshold. It reads 2.5 mV against the 1 mV bound, so the row is open.
      - Own row ``bank_systematic_offset`` (``bank_offset`` with ``exact = 1`` at ss).
    * - C7
      - serious

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while the blocks were designed, with its cause and the fix that was
-taken. Figures are from schematic simulations.
+taken. Figures are from schematic simulations unless an entry names the extracted bank.
 
 DAC array
 ---------
@@ -239,8 +239,10 @@ Where the drawn bank loses its time
    devices were tried on the edited netlist and need a taller latch: low-threshold cross-coupled
    NMOS and PMOS 2 um wide gave 1.85 ns, set-reset devices twice as wide as well 1.73 ns, the PMOS
    3 um wide 1.68 ns, and a low-threshold input pair 1.63 ns with two cases deciding wrongly.
-   Halving the latch tail to 8 um, which would save energy, cost 0.14 ns. The drawn bank now
-   takes 1.31 to 1.95 ns at ss and -40 C and up to 1.80 ns at 85 C, where one case does not decide.
+   Halving the latch tail to 8 um, which would save energy, cost 0.14 ns, and the 12 um tail
+   that the energy row needed cost 0.01 to 0.09 ns. The drawn bank now takes 1.32 to 1.99 ns at ss
+   and -40 C and 1.31 to 1.89 ns at 85 C, and at both temperatures the falling case of fine 1,
+   which has 0.7 mV of overdrive left after its systematic offset, does not decide.
 
 Systematic offsets of the extracted bank
    Without mismatch the first drawn bank read up to 8 mV at the end latches (coarse 1 -8.0,
@@ -254,8 +256,9 @@ Systematic offsets of the extracted bank
    minimum-width metal 2, which couples less where it passes under the other line, the drops to
    the lower line stop short of the upper one, and vdda shields lie between the lines over the
    interpolating latches and the dummies. The coupling between neighbouring preamplifiers fell to
-   0.38 to 0.46 fF. The largest offset is now 2.4 mV at tt (fine 1) and 2.2 mV at ss, 1.62 V,
-   -40 C (fine 7), against 8.0 and 5.9 mV before. The latches of one variant read about 1 mV above
+   0.38 to 0.46 fF. The largest offset is now 2.5 mV at ss, 1.62 V, -40 C (fine 7, in the CI
+   run), against 5.9 mV before, and 2.4 mV at tt (fine 1, before the latch tail was narrowed)
+   against 8.0 mV. The latches of one variant read about 1 mV above
    those of the other, because the xn and xp of each variant differ by 0.06 fF.
 
 Converter rows lost with the extracted bank

@@ -8,12 +8,11 @@ of its rows. The converter benches include the top level, the bank and the logic
 CPU time
 --------
 
-The table gives the minutes of each bench's runs in ``.ci/run`` on a clean clone of commit b2da9c0,
+The table gives the minutes of each bench's runs in ``.ci/run`` on a clean clone of commit 74b7fbe,
 on the 8-core machine, taken from the times of each run folder's files (each run is one ngspice
 process on one thread, so this is close to its CPU time, lengthened by the load of the other
-runs). The whole of ``.ci/run`` took 4,180 s (69.7 minutes) of wall time and 442 CPU-minutes,
-against 23 to 33 minutes before the bank was extracted into the converter benches. That run ended
-SIGNOFF FAIL on three rows that are now pending (see the README).
+runs). The whole of ``.ci/run`` took 1,229 s (20.5 minutes) of wall time and about 147
+CPU-minutes. Both configurations ended SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -23,45 +22,45 @@ SIGNOFF FAIL on three rows that are now pending (see the README).
      - Minutes, all runs
      - Longest run (minutes)
      - Time-out a run (minutes; signoff's default where none is set)
-   * - ``ramp_fast``
-     - 4 (tt, ss, ff, and tt at 125 MS/s)
-     - 136.2
-     - 37.2 (ss)
-     - 90
    * - ``ramp_slow``
      - 3 (tt, ss, ff)
-     - 143.0
-     - 50.9 (ss)
+     - 53.3
+     - 18.8 (ss)
      - 120
    * - ``bank_offset``
      - 61 (30 samples in each mode, one exact search at ss)
-     - 112.6
-     - 5.0 (exact search)
+     - 44.4
+     - 2.4 (exact search)
      - default
+   * - ``ramp_fast``
+     - 4 (tt, ss, ff, and tt at 125 MS/s)
+     - 36.2
+     - 9.9 (ss)
+     - 90
    * - ``bank_delay`` (``bank.toml``)
      - 12
-     - 29.2
-     - 2.7
+     - 7.2
+     - 0.6
      - default
    * - ``sampler_sfdr``
      - 3
-     - 15.4
-     - 5.3
+     - 3.7
+     - 1.3
      - default
    * - ``bank_delay`` (``freqdual.toml``)
      - 2 (ss at -40 and 85 C)
-     - 5.0
-     - 2.5
+     - 1.1
+     - 0.6
      - default
    * - ``cdac_step``
      - 3
-     - 2.4
-     - 0.9
+     - 0.7
+     - 0.2
      - default
    * - ``sampler_stress``
      - 3
-     - 1.5
-     - 0.5
+     - 0.4
+     - 0.1
      - default
    * - ``latch_hold``
      - 3
@@ -69,13 +68,16 @@ SIGNOFF FAIL on three rows that are now pending (see the README).
      - under 0.1
      - default
 
-The extracted bank costs about three times the schematic's simulation time in the bank benches
-and about half as much again in the ramps (the longest ramp went from 24 to 51 minutes), so CI
-now runs about 70 minutes against the 30 minutes it aims at. The ramps already run with KLU, a
-200 ps step ceiling (400 ps in slow mode) and device bypass, which saved 19 % at tt with the same
-128 codes (33.0 against 26.8 CPU-minutes on the schematic bank). The planted DAC fault took 44 s.
-The time-outs leave room for a machine twice as slow. The bank's DRC, LVS and extraction take
-30 s.
+The previous clean-clone run, on commit b2da9c0 with the first drawn bank, took 69.7 minutes and
+442 CPU-minutes, with the slow ramp at ss as its longest run (50.9 minutes). The ramps now run at a
+100 ps step ceiling instead of 200 ps (400 ps in slow mode), because the coarser ceilings let the
+comparators decide wrongly near a threshold (see the failure notes). On nine slow-mode conversions
+at ff the 100 ps ceiling cost 17 % more than 400 ps, so the step ceiling does not explain the
+shorter runs. Between the two CI runs the extracted bank became lighter (1,072 against 1,132 fF of
+wiring, with a 12 um latch tail), and the load of other work on the machine differed, so the two
+runs are not a like-for-like comparison, and the saving was not traced further. The ramps also
+run with KLU and device bypass. The planted DAC fault took 15 s. The time-outs leave room for a
+machine twice as slow. The bank's DRC, LVS and extraction take about 15 s.
 
 Crossed corners
 ---------------
@@ -194,12 +196,11 @@ The bank's decision time at 2 mV overdrive was first run on the schematic at all
 of ``signoff/bank.toml``, with the latch as it was before its cross-coupled PMOS became
 low-threshold devices: 0.66 ns at ff with high passives to 1.26 ns at ss with low passives, so
 every crossing met 1.5 ns (tt 0.85, ss 1.26, ff 0.67, ss_hot 1.12, ff_low 0.80, ff_cold 0.68,
-sf_cold 1.10, sf_hot 0.93, fs_cold 1.09, fs_hot 0.98 ns). On the extracted bank the end latches do
-not decide at 2 mV at any corner, because of their systematic offsets, and at ss the decided cases
-take 1.49 to 1.98 ns. The table below is from ``signoff run signoff/bank.toml`` in ``.ci/run`` on
-a clean clone of commit b2da9c0, on the extracted bank with its final latch (cross-coupled PMOS as
-low-threshold devices). Cases that do not decide at 2 mV are the ones whose systematic offset
-exceeds the overdrive, at the end latches at every corner.
+sf_cold 1.10, sf_hot 0.93, fs_cold 1.09, fs_hot 0.98 ns). The table below is from ``signoff run
+signoff/bank.toml`` in ``.ci/run`` on a clean clone of commit 74b7fbe, on the extracted bank with
+its shielded output bus, the redrawn latch and its low-threshold cross-coupled devices. The cases
+that do not decide at 2 mV are the end latches', whose systematic offsets (up to 2.4 mV at tt)
+leave little or no overdrive in one direction.
 
 .. list-table:: Extracted bank, ``bank_delay`` at 2 mV overdrive
    :header-rows: 1
@@ -207,42 +208,55 @@ exceeds the overdrive, at the end latches at every corner.
    * - Corner
      - Cases decided (of 28)
      - Fastest and slowest decided case (ns)
+     - Cases not decided
    * - tt
-     - 20
-     - 1.01 to 1.36
+     - 27
+     - 0.95 to 1.37
+     - fine 1 down
    * - ss (1.62 V, -40 C)
-     - 21
-     - 1.49 to 1.98
+     - 27
+     - 1.32 to 1.99
+     - fine 1 down
    * - ff (1.98 V, 85 C)
-     - 19
-     - 0.80 to 1.06
+     - 26
+     - 0.76 to 1.10
+     - coarse 1 and fine 1 down
    * - ss_hot (1.62 V, 85 C)
-     - 20
-     - 1.44 to 1.85
+     - 27
+     - 1.31 to 1.89
+     - fine 1 down
    * - ff_low (1.62 V, 85 C)
-     - 19
-     - 1.01 to 1.27
+     - 24
+     - 0.92 to 1.25
+     - coarse 1 and fine 1 down, fine 7 both
    * - ff_cold (1.98 V, -40 C)
-     - 21
-     - 0.73 to 1.06
+     - 27
+     - 0.70 to 1.06
+     - fine 1 down
    * - sf_cold (1.62 V, -40 C)
-     - 20
-     - 1.26 to 1.62
+     - 25
+     - 1.09 to 1.56
+     - fine 1 down, fine 7 both
    * - sf_hot (1.62 V, 85 C)
-     - 19
-     - 1.22 to 1.49
+     - 24
+     - 1.09 to 1.50
+     - coarse 1 and fine 1 down, fine 7 both
    * - fs_cold (1.62 V, -40 C)
-     - 22
-     - 1.18 to 1.71
+     - 28
+     - 1.10 to 1.68
+     - none
    * - fs_hot (1.62 V, 85 C)
-     - 20
-     - 1.22 to 1.59
+     - 27
+     - 1.14 to 1.59
+     - fine 1 down
    * - ss_lowrc (1.62 V, -40 C)
-     - 21
-     - 1.49 to 1.99
+     - 27
+     - 1.33 to 2.00
+     - fine 1 down
    * - ff_highrc (1.98 V, 85 C)
-     - 19
-     - 0.80 to 1.06
+     - 26
+     - 0.76 to 1.09
+     - coarse 1 and fine 1 down
 
 What is not run yet
 -------------------
@@ -251,7 +265,7 @@ The model, the agreement bench, the logic bench and the logic flow are not built
 not measured and stand in ``signoff/pending``. Only the comparator bank is drawn. Every converter
 bench simulates its extracted netlist (capacitance only, no wire resistance), and every other block
 is a schematic with estimated wire loads. Comparator noise has no estimate yet. One planted fault,
-in the DAC, is an entry; the layout fault is written but not an entry, because the row it is aimed
+in the DAC, is an entry. The layout fault is written but not an entry, because the row it is aimed
 at is not met on the extracted bank. The preamplifier's gain at 200 mV in slow mode and its input
 capacitance have no bench of their own, and neither has the sampler's switch resistance. The
 sampler's junction reverse bias (about 3.3 V to the substrate at the switch gate node at ff) is not
