@@ -258,8 +258,10 @@ Systematic offsets of the extracted bank
    interpolating latches and the dummies. The coupling between neighbouring preamplifiers fell to
    0.38 to 0.46 fF. The largest offset is now 2.5 mV at ss, 1.62 V, -40 C (fine 7, in the CI
    run), against 5.9 mV before, and 2.4 mV at tt (fine 1, before the latch tail was narrowed)
-   against 8.0 mV. The latches of one variant read about 1 mV above
-   those of the other, because the xn and xp of each variant differ by 0.06 fF.
+   against 8.0 mV. The latches of one variant read about 1 mV above those of the other at ss.
+   Evening out, in the extracted netlist, the 0.06 fF between xn and xp, or every coupling from a
+   latch's two inputs to its own nodes, moved the offsets by 0.3 mV at most, so the cause of that
+   difference is not found yet.
 
 Converter rows lost with the extracted bank
    The first CI run with the extracted bank in the converter benches missed three rows that the
