@@ -8,7 +8,7 @@ XMck_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * tail, wide so that top stays near vdda
 * Its gate is charged on every comparison, so it is no wider than that needs. At 16 um
-* the converter took 0.23 pJ a conversion more and decided about 0.02 ns sooner at ss.
+* the converter took 0.23 pJ a conversion more and decided 0.01 to 0.09 ns sooner at ss.
 XMtail top clkb vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * input pair

@@ -152,11 +152,14 @@ proc latch {v} {
 
     # tail halves at the sides, cross-coupled PMOS in the middle
     set bare {viasrc 0 viadrn 0}
+    # The right half's corner (2.72) makes it the mirror image of the left one at three fingers.
     set tl [dev XL${v}taill p lat_tail -5.3 -7.67 0 {*}$bare]
     set tr [dev XL${v}tailr p lat_tail 2.72 -7.67 1 {*}$bare]
     foreach {d side} [list $tl x1 $tr x2] {
-        foreach i {1 3} {apply $tap [col $d $i] -5.3; via1 [col $d $i] -5.3}
-        foreach i {0 2} {apply $tap [col $d $i] -6.4; via1 [col $d $i] -6.4}
+        for {set i 0} {$i <= [lindex $::size(lat_tail) 2]} {incr i} {
+            set y [expr {$i % 2 ? -5.3 : -6.4}]
+            apply $tap [col $d $i] $y; via1 [col $d $i] $y
+        }
         gates $d $side
         set xo [g $d $side]
         vw m1 $xo $x3 [g $d yb] 0.23
