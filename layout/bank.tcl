@@ -5,12 +5,10 @@
 # device sizes, w l (um) and fingers, as in cells/*.spice
 set size(pre_in)      {1.5 0.6 2}   ;# XMin_p, XMin_n: two units each, w=6
 set size(pre_dummy)   {1.5 0.6 1}   ;# input pair end dummies, all on vss
-set size(pre_tail)    {2 0.15 1}    ;# XMtail1, XMtail2
+set size(pre_tail)    {2 0.15 1}    ;# XMtail1
+set size(pre_stack)   {4 0.15 1}    ;# XMtail2 over XMenable
 set size(pre_rst)     {1.5 0.15 1}  ;# XMrst_p, XMrst_n
-set size(pre_clkb_p)  {1 0.15 1}    ;# XMclkb_p
-set size(pre_clkb_n)  {0.5 0.15 1}  ;# XMclkb_n
-set size(pre_nor_p)   {2 0.15 1}    ;# XMnor1_p, XMnor2_p in series
-set size(pre_nor_n)   {0.5 0.15 1}  ;# XMnor1_n, XMnor2_n
+set size(pre_mode)    {0.42 0.15 1} ;# XMmode_p, XMmode_n
 set size(lat_in)      {1.75 0.2 2}  ;# XMin_p, XMin_n: two units each, w=7
 set size(lat_tail)    {2 0.15 3}    ;# XMtail, two halves, w=12
 set size(lat_cp)      {1 0.35 1 lvt} ;# XMcp_n, XMcp_p, low threshold
@@ -323,9 +321,9 @@ proc preamp {} {
     lassign {-3.3 -3.85 -4.35 -4.8 -5.05} h1 hsh yip yin yg1
     lassign {-8.46 -8.96 -9.46 -9.96} mt mn mp mb
     set yg2 -14.9
-    lassign {-15.5 -16.0 -16.5 -17.0} h2t h2s h2b h2f
-    lassign {-20.75 -21.25 -21.75 -22.25} h3c h3f h3b h3s
-    lassign {-26.7 -27.2 -27.7 -28.2} h4v h4b h4m h4f
+    lassign {-15.5 -16.0} h2t h2s
+    lassign {-22.75 -23.25} h3c h3s
+    lassign {-26.7 -27.4} h4f h4v
     set bottom -29.1
     set yr [expr {$bottom + 0.3}]
 
@@ -395,53 +393,41 @@ proc preamp {} {
     }
     foreach x {-6.7 6.7} {via2 $x $h2s}
 
-    # tail halves, clock gating logic
-    set t1 [dev XPtail1 n pre_tail -1.58 -20.2 0 topc 0]
-    set t2 [dev XPtail2 n pre_tail 0 -20.2 1 topc 0]
-    set n2n [dev XPnor2n n pre_nor_n -3.78 -18.7 0 topc 0]
-    set cbn [dev XPclkbn n pre_clkb_n 2.2 -18.7 0 topc 0]
-    set n1n [dev XPnor1n n pre_nor_n 3.78 -18.7 0 topc 0]
-    set n2p [dev XPnor2p p pre_nor_p -3.78 -26.15 0 botc 0]
-    set cbp [dev XPclkbp p pre_clkb_p 2.2 -25.15 0 botc 0]
-    set n1p [dev XPnor1p p pre_nor_p 4.38 -26.15 0 botc 0]
+    # tail halves, the second one over its enable
+    # XMtail1 leaves out the contacts on the ring edge it shares with XMtail2, because
+    # the taller ring places its own there on another pitch.
+    set t1 [dev XPtail1 n pre_tail -1.58 -20.2 0 topc 0 grc 0]
+    set t2 [dev XPtail2 n pre_stack 0 -22.2 1 topc 0]
+    set en [dev XPenable n pre_stack 1.58 -22.2 0 topc 0]
     up $t1 1 $h2t; up $t2 1 $h2t
-    up $t1 0 $h2s 1; up $t2 0 $h2s 1
-    up $cbn 0 $h2s 1; up $cbn 1 $h2b
-    up $n1n 0 $h2s 1; up $n1n 1 $h2f
-    up $n2n 0 $h2s 1; up $n2n 1 $h2f
+    up $t1 0 $h2s 1; up $en 1 $h2s 1
     hw m2 $h2t -2.5 2.5
     hw m2 $h2s -6.7 6.7
-    hw m2 $h2b [col $cbn 1] 3.9
-    hw m2 $h2f [col $n2n 1] 5.6
-    down $cbp 0 $h4v 1; down $cbp 1 $h4b
-    down $n1p 0 $h4v 1; down $n1p 1 $h4m
-    down $n2p 0 $h4m; down $n2p 1 $h4f
-    hw m2 $h4v [col $cbp 0] [col $n1p 0]
-    hw m2 $h4b [col $cbp 1] 3.9
-    hw m2 $h4m [col $n2p 0] [col $n1p 1]
-    hw m2 $h4f [col $n2p 1] 5.6
-    rect nwell -4.045 -26.415 6.225 -22.575
+    hw m1 [g $t2 yc] [col $t2 0] [col $en 0] 0.23
 
-    # gate columns through h3
-    foreach {dn dp y} [list $cbn $cbp $h3c  $n1n $n1p $h3b  $n2n $n2p $h3s] {
-        vw m1 [fin $dn 0] $y [g $dn yb] 0.23; via1 [fin $dn 0] $y
-        vw m1 [fin $dp 0] [g $dp yt] $y 0.23; via1 [fin $dp 0] $y
-    }
+    # mode inverter under the enable, gates joined on top
+    set mp [dev XPmodep p pre_mode 3.3 -25.43 0 botc 0]
+    set mn [dev XPmoden n pre_mode 5.7 -25.385 0 botc 0]
+    rect nwell 3.035 -25.695 5.145 -23.435
+    hw m1 [g $mp yt] [fin $mp 0] [fin $mn 0] 0.23
+    down $mp 0 $h4f; down $mp 1 $h4v 1
+    down $mn 0 $h4f
+    vw m1 [col $mn 1] $yr [g $mn sb] 0.23; mcon [col $mn 1] [g $mn y1]
+    hw m2 $h4f [fin $en 0] [col $mn 0]
+    hw m2 $h4v [col $mp 1] 4.6
+
+    # gate tracks for clk, fast and slow
     vw m1 [fin $t1 0] $h3c [g $t1 yb] 0.23; via1 [fin $t1 0] $h3c
-    vw m1 [fin $t2 0] $h3f [g $t2 yb] 0.23; via1 [fin $t2 0] $h3f
-    hw m2 $h3c [fin $t1 0] [fin $cbn 0]
-    hw m2 $h3f [fin $t2 0] 5.6
-    hw m2 $h3b 3.9 [fin $n1p 0]
-    hw m2 $h3s -4.9 [fin $n2n 0]
+    vw m1 [fin $t2 0] $h3c [g $t2 yb] 0.23; via1 [fin $t2 0] $h3c
+    hw m2 $h3c [fin $t1 0] [fin $t2 0]
+    vw m1 [fin $en 0] $h4f [g $en yb] 0.23; via1 [fin $en 0] $h4f
+    vw m1 [fin $mp 0] [g $mp yt] $h3s 0.23; via1 [fin $mp 0] $h3s
+    hw m2 $h3s -4.9 [fin $mp 0]
 
-    # spines: clk down the centre, clkb, clk_fast, slow, vdda
+    # spines: clk down the centre, slow, vdda
     via1 0 $h1; via2 0 $h1
     vw m3 0 $bottom $h1 0.3
     via2 0 $h3c
-    vw m3 3.9 $h4b $h2b 0.3
-    foreach y [list $h2b $h3b $h4b] {via2 3.9 $y}
-    vw m3 5.6 $h4f $h2f 0.3
-    foreach y [list $h2f $h3f $h4f] {via2 5.6 $y}
     vw m3 -4.9 $bottom $h3s 0.3; via2 -4.9 $h3s
     vw m3 4.6 $h4v 0.2 0.3; via2 4.6 $h4v; via2 4.6 0.2; via1 4.6 0.2
 
