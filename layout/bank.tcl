@@ -11,13 +11,16 @@ set size(pre_rst)     {1.5 0.15 1}  ;# XMrst_p, XMrst_n
 set size(pre_mode)    {0.42 0.15 1} ;# XMmode_p, XMmode_n
 set size(lat_in)      {1.75 0.2 2}  ;# XMin_p, XMin_n: two units each, w=7
 set size(lat_tail)    {2 0.15 3}    ;# XMtail, two halves, w=12
-set size(lat_cp)      {1 0.35 1 lvt} ;# XMcp_n, XMcp_p, low threshold
+set size(lat_cp)      {1 0.35 2 lvt} ;# XMcp_n, XMcp_p, low threshold, w=2
 set size(lat_cn)      {1.5 0.15 1 lvt} ;# XMcn_n, XMcn_p, low threshold
 set size(lat_reset)   {0.5 0.15 1}  ;# XMrx_*, XMrr_*
-set size(lat_ck_p)    {1 0.15 1}    ;# XMck_p, two mirrored halves, w=2
-set size(lat_ck_n)    {0.5 0.15 1}  ;# XMck_n, two mirrored halves, w=1
-set size(lat_nor_p)   {1.5 0.15 1}  ;# XMq*_p, XMqb*_p
-set size(lat_nor_n)   {0.65 0.15 1} ;# XMq*_n, XMqb*_n
+set size(lat_ck_p)    {2 0.15 1}    ;# XMck_p
+set size(lat_ck_n)    {1 0.15 1}    ;# XMck_n
+set size(lat_inv_p)   {0.42 0.15 1} ;# XMrinv_*p
+set size(lat_inv_n)   {1 0.15 1}    ;# XMrinv_*n
+set size(lat_set_p)   {1.5 0.15 1}  ;# XMset_p, XMreset_p
+set size(lat_set_n)   {1 0.15 1}    ;# XMset_n, XMreset_n
+set size(lat_keep)    {0.42 0.15 1} ;# XMkeep_*
 set size(drv_ck_p)    {2 0.15 2}    ;# XMck_p, w=4
 set size(drv_ck_n)    {2 0.15 1}    ;# XMck_n
 set size(drv_pg_p)    {1.5 0.15 2}  ;# XMpg_p, w=3
@@ -110,8 +113,9 @@ proc latch {v} {
     lassign {-6.6 -8.6 -7.6} ya yb x3
     set c1 -11.8
     lassign {-12.35 -12.85 -13.35 -13.85} hv hm hq hk
-    lassign {-17.2 -18.25 -18.75} ga gb gc
-    lassign {-22.0 -22.5 -23.05} b1 b2 b3
+    lassign {-17.2 -17.66 -18.12 -18.58 -19.04} t1 t2 t3 t4 t5
+    lassign {-22.5 -23.0 -23.55} b1 b2 b3
+    lassign {-27.1 -27.6 -24.1 -24.6} k1 k2 k3 k4
     set bottom -29.1
     set yr [expr {$bottom + 0.3}]
 
@@ -150,9 +154,9 @@ proc latch {v} {
 
     # tail halves at the sides, cross-coupled PMOS in the middle
     set bare {viasrc 0 viadrn 0}
-    # The right half's corner (2.72) makes it the mirror image of the left one at three fingers.
-    set tl [dev XL${v}taill p lat_tail -5.3 -7.67 0 {*}$bare]
-    set tr [dev XL${v}tailr p lat_tail 2.72 -7.67 1 {*}$bare]
+    # The right half's corner (3.02) makes it the mirror image of the left one at three fingers.
+    set tl [dev XL${v}taill p lat_tail -5.6 -7.67 0 {*}$bare]
+    set tr [dev XL${v}tailr p lat_tail 3.02 -7.67 1 {*}$bare]
     foreach {d side} [list $tl x1 $tr x2] {
         for {set i 0} {$i <= [lindex $::size(lat_tail) 2]} {incr i} {
             set y [expr {$i % 2 ? -5.3 : -6.4}]
@@ -165,14 +169,14 @@ proc latch {v} {
     }
     foreach s {1 -1} {
         set xt [expr {-$s * 3.77}]; set xv [expr {-$s * 2.8}]
-        hw m2 -5.3 [expr {-$s * 4.41}] [expr {-$s * 3.13}]
-        hw m2 -6.4 [expr {-$s * 4.89}] [expr {-$s * 2.65}]
+        hw m2 -5.3 [expr {-$s * 4.71}] [expr {-$s * 3.13}]
+        hw m2 -6.4 [expr {-$s * 5.19}] [expr {-$s * 2.65}]
         via2 $xt $yt; vw m3 $xt -5.3 $yt 0.3; via2 $xt -5.3
         via2 $xv -6.4; via2 $xv 0.2; via1 $xv 0.2; vw m3 $xv -6.4 0.2 0.3
     }
-    set cp(1) [dev XL${v}cpl p lat_cp -1.78 -6.32 0 topc 0 {*}$bare]
+    set cp(1) [dev XL${v}cpl p lat_cp -2.42 -6.32 0 topc 0 {*}$bare]
     set cp(-1) [dev XL${v}cpr p lat_cp 0 -6.32 1 topc 0 {*}$bare]
-    rect nwell -5.565 -7.935 5.565 0.265
+    rect nwell -6.2 -7.935 6.2 0.265
 
     # cross-coupled NMOS under them, reset switches outside
     set cn(1) [dev XL${v}cnl n lat_cn -1.58 -11.41 0 botc 0 {*}$bare]
@@ -181,35 +185,36 @@ proc latch {v} {
     set rx(1) [dev XL${v}rxl n lat_reset -5.34 -10.41 0 botc 0 {*}$bare]
     set rr(-1) [dev XL${v}rrr n lat_reset 2.18 -10.41 1 botc 0 {*}$bare]
     set rx(-1) [dev XL${v}rxr n lat_reset 3.76 -10.41 1 botc 0 {*}$bare]
-    hw m2 $x3 -5.3 5.3 $wn
+    hw m2 $x3 -5.6 5.6 $wn
 
-    # SR latch and clock inverter
-    set sp1(1) [dev XL${v}q1p p lat_nor_p -5.28 -17.21 0 topc 0]
-    set sp2(1) [dev XL${v}q2p p lat_nor_p -3.70 -17.21 0 topc 0]
-    set ckp(1) [dev XL${v}ckpl p lat_ck_p -1.58 -16.71 0 topc 0]
-    set ckp(-1) [dev XL${v}ckpr p lat_ck_p 0 -16.71 1 topc 0]
-    set sp2(-1) [dev XL${v}qb2p p lat_nor_p 2.12 -17.21 1 topc 0]
-    set sp1(-1) [dev XL${v}qb1p p lat_nor_p 3.70 -17.21 1 topc 0]
-    rect nwell -5.545 -17.475 5.545 -14.135
-    set sn1(1) [dev XL${v}q1n n lat_nor_n -5.28 -21.26 0 botc 0]
-    set sn2(1) [dev XL${v}q2n n lat_nor_n -3.70 -21.26 0 botc 0]
-    set ckn(1) [dev XL${v}cknl n lat_ck_n -1.58 -21.11 0 botc 0]
-    set ckn(-1) [dev XL${v}cknr n lat_ck_n 0 -21.11 1 botc 0]
-    set sn2(-1) [dev XL${v}qb2n n lat_nor_n 2.12 -21.26 1 botc 0]
-    set sn1(-1) [dev XL${v}qb1n n lat_nor_n 3.70 -21.26 1 botc 0]
-
-    # clock inverter in mirrored halves, clk joined under the SR gates
-    set yk -19.35
-    foreach s {1 -1} {
-        vw m1 [fin $ckn($s) 0] [g $ckn($s) yt] [g $ckp($s) yb] 0.23
-        up $ckp($s) 0 $hv 1; up $ckp($s) 1 $hk
-        down $ckn($s) 0 $b1 1; down $ckn($s) 1 $b3
+    # set-reset latch: r inverters and set devices in two rows beside the clock inverter,
+    # keepers in a row of their own under the tracks
+    foreach {s f} {1 0 -1 1} {
+        foreach {k pk nk x} {inv lat_inv_p lat_inv_n 5.37  set lat_set_p lat_set_n 3.19} {
+            set x [expr {$s == 1 ? -$x : $x - 1.58}]
+            set sr($k,p,$s) [dev XL${v}${k}p$f p $pk $x [expr {-15.71 - [lindex $::size($pk) 0]}] $f topc 0]
+            set sr($k,n,$s) [dev XL${v}${k}n$f n $nk $x [expr {-21.11 - [lindex $::size($nk) 0]}] $f botc 0]
+        }
+        set x [expr {$s == 1 ? -5.37 : 3.79}]
+        set sr(keep,p,$s) [dev XL${v}keepp$f p lat_keep $x -26.63 $f botc 0]
+        set x [expr {$s == 1 ? -3.19 : 1.61}]
+        set sr(keep,n,$s) [dev XL${v}keepn$f n lat_keep $x -26.58 $f botc 0]
     }
-    hw m1 $yk [fin $ckn(1) 0] [fin $ckn(-1) 0] 0.23
+    set ckp [dev XL${v}ckp p lat_ck_p -0.79 -17.71 0 topc 0]
+    set ckn [dev XL${v}ckn n lat_ck_n -0.79 -22.11 0 botc 0]
+    # The row's n-well runs to the cell edges, where it merges with the next latch's.
+    rect nwell -6.2 -17.475 6.2 -14.135
+    foreach x {-6.2 3.525} {rect nwell $x -26.895 [expr {$x + 2.675}] -24.635}
+
+    # clock inverter, clk joined between the rows
+    set yk -19.85
+    vw m1 [fin $ckn 0] [g $ckn yt] [g $ckp yb] 0.23
+    up $ckp 0 $hv 1; up $ckp 1 $hk
+    down $ckn 0 $b1 1; down $ckn 1 $b3
     via1 0 $yk h; via2 0 $yk
     vw m3 0 $bottom $yk 0.3
-    hw m2 $hk -0.65 0.65 $wn
-    hw m2 $b3 -0.65 0.65 $wn
+    hw m2 $hk -0.65 0.65 0.37
+    hw m2 $b3 -0.65 0.65 0.37
     foreach x {-0.65 0.65} {vw m3 $x $b3 $hk 0.3; via2 $x $hk; via2 $x $b3}
     # The spine runs on past the upper cross-coupling line as far as it runs past the
     # lower one, so that rn and rp see the same clkb crossing.
@@ -227,7 +232,7 @@ proc latch {v} {
     # vss rail and spines
     rect m1 -6.2 $bottom 6.2 [expr {$bottom + 0.55}]
     hw m2 $c1 -4.49 4.49
-    hw m2 $b1 -4.87 4.87
+    hw m2 $b1 -5.4 5.4
     foreach x {-3.6 3.6} {via2 $x $c1; via2 $x $b1; vw m3 $x $yr $c1 0.3; via2 $x $yr; via1 $x $yr}
 
     # each half, s = 1 left (xn rn q), s = -1 right (xp rp qb)
@@ -242,6 +247,9 @@ proc latch {v} {
             via2 $xx $yx; vw m3 $xx $y -1.3 0.3; via2 $xx $y
             apply $tap $xx $y; via1 $xx $y
         }
+        apply $tap [col $d 2] -4.9
+        hw m1 -4.9 [col $d 0] [col $d 2] 0.23
+        hw m1 [g $d yb] [fin $d 0] [fin $d 1] 0.23
 
         # r: cp drain, cn drain, rr drain, SR gate
         # The r nodes leave the centre on columns of their own and drop clear of the clock
@@ -252,10 +260,11 @@ proc latch {v} {
         apply $tap $xr -5.35; via1 $xr -5.35
         vw m2 $xr -5.6 -5.35 0.26; hw m2 -5.6 $xr $xu 0.26
         via2 $xu -5.6; vw m3 $xu -9.6 -5.6 0.3; via2 $xu -9.6
-        apply $tap $xr -9.6; via1 $xr -9.6
-        via2 $xd -9.6; via2 $xd $ga
-        vw m3 $xd $ga -9.6 0.3
-        hw m2 -9.6 $xr [col $rr($s) 1] $wn
+        set xc [col $cn($s) 1]
+        apply $tap $xc -9.6; via1 $xc -9.6
+        via2 $xd -9.6; via2 $xd $t3
+        vw m3 $xd $t3 -9.6 0.3
+        hw m2 -9.6 $xc [col $rr($s) 1] $wn
         apply $tap [col $rr($s) 1] -9.6; via1 [col $rr($s) 1] -9.6
 
         # cross-coupled gates: cp and cn of one side share a column
@@ -277,32 +286,52 @@ proc latch {v} {
             apply $tap [col $d $c] [expr {[g $d sb] + 0.145}]
         }
 
-        # SR PMOS: vdda, qm and q up to h
-        set a $sp1($s); set b $sp2($s)
-        up $a 0 $hv 1
-        up $a 1 $hm; up $b 0 $hm
-        hw m2 $hm [col $a 1] [col $b 0]
-        up $b 1 $hq
-        hw m2 $hq $xq [col $b 1]
-
-        # SR gates through g
-        set c $sn1($s); set e $sn2($s)
-        vw m1 [fin $a 0] [g $c yt] [g $a yb] 0.23
-        vw m1 [fin $b 0] [g $e yt] [g $b yb] 0.23
-        via1 [fin $a 0] $ga
-        hw m2 $ga $xd [fin $a 0] $wn
-        via1 [fin $b 0] [expr {$s == 1 ? $gc : $gb}]
-
-        # SR NMOS: vss and q down to b
-        down $c 0 $b1 1
-        down $c 1 $b2; down $e 0 $b2
-        down $e 1 $b1 1
-        hw m2 $b2 $xq [col $e 0]
+        # set-reset latch: supplies, q, the inverted r and the gates
+        set ip $sr(inv,p,$s); set in $sr(inv,n,$s)
+        set sp $sr(set,p,$s); set sn $sr(set,n,$s)
+        set kp $sr(keep,p,$s); set kn $sr(keep,n,$s)
+        up $ip 0 $hv 1; up $sp 0 $hv 1
+        down $in 0 $b1 1; down $sn 0 $b1 1
+        up $sp 1 $hq
+        hw m2 $hq $xq [col $sp 1]
+        down $sn 1 $b2
+        hw m2 $b2 $xq [col $sn 1]
         vw m3 $xq $bottom $hq 0.3
-        foreach y [list $hq [expr {$s == 1 ? $gb : $gc}] $b2] {via2 $xq $y}
+        foreach y [list $hq $b2 $k1 [expr {$s == 1 ? $k4 : $k3}]] {via2 $xq $y}
+
+        # inverted r on an edge riser, across to the far set PMOS
+        set xi [expr {$m * 5.6}]
+        up $ip 1 $hk; down $in 1 $b3
+        hw m2 $hk $xi [col $ip 1]
+        hw m2 $b3 $xi [col $in 1]
+        set ti [expr {$s == 1 ? $t1 : $t2}]
+        vw m3 $xi $b3 $hk 0.3
+        foreach y [list $hk $ti $b3] {via2 $xi $y}
+        hw m2 $ti $xi [fin $sr(set,p,$m) 0] $wn
+
+        # gates: r to the inverter and the set NMOS, the far inverted r to the set PMOS
+        vw m1 [fin $ip 0] [g $in yt] [g $ip yb] 0.23
+        vw m1 [fin $sp 0] [expr {$s == 1 ? $t2 : $t1}] [g $sp yb] 0.23
+        vw m1 [fin $sn 0] [g $sn yt] $t3 0.23
+        via1 [fin $sp 0] [expr {$s == 1 ? $t2 : $t1}]
+        foreach x [list [fin $ip 0] [fin $sn 0]] {via1 $x $t3}
+        hw m2 $t3 $xd [fin $ip 0] $wn
+
+        # keepers: q down to k1, vdda from its own riser, gates up to the far q
+        down $kp 1 $k1; down $kn 1 $k1
+        hw m2 $k1 $xq [col $kn 1]
+        set xv [expr {$m * 2.9}]
+        down $kp 0 $k2 1
+        hw m2 $k2 $xv [col $kp 0]
+        vw m3 $xv $k2 $hv 0.3; via2 $xv $k2; via2 $xv $hv
+        vw m1 [col $kn 0] [g $kn sb] [expr {$bottom + 0.3}] 0.23
+        mcon [col $kn 0] [g $kn y1]
+        hw m1 [g $kn yt] [fin $kp 0] [fin $kn 0] 0.23
+        set xg [expr {$m * 3.5}]
+        set yg [expr {$s == 1 ? $k3 : $k4}]
+        vw m1 $xg [g $kn yt] $yg 0.23; via1 $xg $yg
+        hw m2 $yg $xg [expr {-$xq}] $wn
     }
-    hw m2 $gb -4.45 2.91 $wn
-    hw m2 $gc -2.91 4.45 $wn
 
     foreach {name layer x y} [list clk m3 0 [expr {$bottom + 0.1}] q m3 -4.45 [expr {$bottom + 0.1}] \
             qb m3 4.45 [expr {$bottom + 0.1}]  vdda m1 -6.0 0.2  vss m1 -6.0 $yr] {
