@@ -34,8 +34,10 @@ XL5 outp3 outn2 lclk dec5 decb5 vdda vss latch
 XL6 outp3 outn3 lclk dec6 decb6 vdda vss latch
 
 * dummies on the free outputs of P0 and P3
-* Their other input is held at vdda, so only the loaded output sees a latch.
-XLdummy0 outp0 vdda lclk dummy_q0 dummy_qb0 vdda vss latch
-XLdummy3 vdda outn3 lclk dummy_q3 dummy_qb3 vdda vss latch
+* Their other input is held at vdda, so only the loaded output sees a latch. With the whole
+* tail in one device that input loads its output more than the interpolating neighbour's
+* does the other output, so the dummies' input pairs are 6.3 % narrower.
+XLdummy0 outp0 vdda lclk dummy_q0 dummy_qb0 vdda vss latch win=6.56
+XLdummy3 vdda outn3 lclk dummy_q3 dummy_qb3 vdda vss latch win=6.56
 
 .ends bank

@@ -1,6 +1,6 @@
 * PMOS-input StrongARM latch with a driven set-reset latch
 
-.subckt latch inp inn clk q qb vdda vss
+.subckt latch inp inn clk q qb vdda vss win=7
 
 * clock inverter
 XMck_p clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -15,8 +15,8 @@ XMtail top clkb vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd
 * Short channels lower the threshold (about 1 V at ss, -40 C), so the latch
 * starts while the preamplifier outputs are still well above its input pair's
 * saturation limit. W*L = 1.4 um2 keeps the pair's offset near 7 mV.
-XMin_p xn inp top vdda sky130_fd_pr__pfet_01v8 w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMin_n xp inn top vdda sky130_fd_pr__pfet_01v8 w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMin_p xn inp top vdda sky130_fd_pr__pfet_01v8 w={win} l=0.2
+XMin_n xp inn top vdda sky130_fd_pr__pfet_01v8 w={win} l=0.2
 
 * cross-coupled pair, small NMOS so the PMOS side can lift rp and rn
 * The PMOS are low threshold (l=0.35 is the kit minimum) because at ss, -40 C a

@@ -10,6 +10,7 @@ set size(pre_stack)   {4 0.15 1}    ;# XMtail2 over XMenable
 set size(pre_rst)     {1.5 0.15 1}  ;# XMrst_p, XMrst_n
 set size(pre_mode)    {0.42 0.15 1} ;# XMmode_p, XMmode_n
 set size(lat_in)      {1.75 0.2 2}  ;# XMin_p, XMin_n: two units each, w=7
+set size(lat_in_d)    {1.64 0.2 2}  ;# the same in the dummies, win=6.56
 set size(lat_tail)    {2 0.15 3}    ;# XMtail, two halves, w=12
 set size(lat_cp)      {1 0.35 2 lvt} ;# XMcp_n, XMcp_p, low threshold, w=2
 set size(lat_cn)      {1.5 0.15 1 lvt} ;# XMcn_n, XMcn_p, low threshold
@@ -106,7 +107,8 @@ proc padrows {name} {
 }
 
 # Variant a puts inp on the outer quad units, variant b on the inner ones. The bank
-# alternates them, so every preamplifier output sees one unit of each kind.
+# alternates them, so every preamplifier output sees one unit of each kind. Variant d is
+# variant a with the dummies' narrower units.
 proc latch {v} {
     cellname create latch_$v
     load latch_$v
@@ -128,8 +130,13 @@ proc latch {v} {
 
     # input quad, A B B A; the outer drains are xn in variant a
     lassign {-1.0 -1.46 -1.92 -2.38} ys yo yi yt
-    lassign [expr {$v eq "a" ? [list $yo $yi] : [list $yi $yo]}] yxn yxp
-    foreach {n x f} {0 -4.24 0  1 -2.12 0  2 0 1  3 2.12 1} {set q($n) [dev XL${v}in$n p lat_in $x -3.41 $f viasrc 0 viadrn 0]}
+    lassign [expr {$v ne "b" ? [list $yo $yi] : [list $yi $yo]}] yxn yxp
+    # The dummies' narrower units keep the lower edge, so their sources are tapped on the
+    # lower bar only and the rail contacts follow the lower ring edge.
+    set key [expr {$v eq "d" ? "lat_in_d" : "lat_in"}]
+    set ytop [expr {[lindex $::size($key) 0] - 1.75}]
+    set bars [expr {$v eq "d" ? [list $yt] : [list $ys $yt]}]
+    foreach {n x f} {0 -4.24 0  1 -2.12 0  2 0 1  3 2.12 1} {set q($n) [dev XL${v}in$n p $key $x -3.41 $f viasrc 0 viadrn 0]}
     foreach n {0 1 2 3} {
         set d $q($n)
         set xc [expr {$n < 2 ? [g $d x1] : [g $d x2]}]
@@ -141,7 +148,7 @@ proc latch {v} {
         via1 $xd [g $d yt] h
         via2 $xd [g $d yt]
         vw m3 $xd [g $d yt] 1.0 0.3
-        foreach c {0 2} {foreach y [list $ys $yt] {apply $tap [col $d $c] $y; via1 [col $d $c] $y}}
+        foreach c {0 2} {foreach y $bars {apply $tap [col $d $c] $y; via1 [col $d $c] $y}}
         set yd [expr {$n == 0 || $n == 3 ? $yo : $yi}]
         apply $tap [col $d 1] $yd; via1 [col $d 1] $yd
     }
@@ -150,7 +157,7 @@ proc latch {v} {
     # drain bars between two source bars
     hw m2 $yxn -4.77 3.34 $wn
     hw m2 $yxp -3.34 4.77 $wn
-    foreach y [list $ys $yt] {hw m2 $y -3.83 3.83 $wn}
+    foreach y $bars {hw m2 $y -3.83 3.83 $wn}
 
     # tail halves at the sides, cross-coupled PMOS in the middle
     set bare {viasrc 0 viadrn 0}
@@ -222,7 +229,7 @@ proc latch {v} {
 
     # vdda rail, SR PMOS sources
     rect m1 -6.2 -0.2 6.2 0.6
-    for {set x -4.0} {$x <= 4.01} {set x [expr {$x + 0.5}]} {mcon $x 0}
+    for {set x -4.0} {$x <= 4.01} {set x [expr {$x + 0.5}]} {mcon $x $ytop}
     hw m2 $hv -5.6 5.6
 
     # vdda shields at the cell edges keep the neighbouring latch's x drops off xn and xp,
@@ -338,7 +345,7 @@ proc latch {v} {
         box values [u $x] [u $y] [u $x] [u $y]
         label $name c $layer
     }
-    foreach {name x} [list [expr {$v eq "a" ? "inp" : "inn"}] -4.04 [expr {$v eq "a" ? "inn" : "inp"}] -1.92] {
+    foreach {name x} [list [expr {$v ne "b" ? "inp" : "inn"}] -4.04 [expr {$v ne "b" ? "inn" : "inp"}] -1.92] {
         box values [u $x] [u 0.9] [u $x] [u 0.9]
         label $name c m3
     }
@@ -558,8 +565,8 @@ proc bank {} {
 
     # one row in threshold order, each interpolating latch between its two preamplifiers
     set x 0
-    foreach {n kind} {Ld0 latch_a P0 preamp L0 latch_b L1 latch_a L2 latch_b P1 preamp L3 latch_a
-                      L4 latch_b P2 preamp L5 latch_a L6 latch_b P3 preamp Ld3 latch_a} {
+    foreach {n kind} {Ld0 latch_d P0 preamp L0 latch_b L1 latch_a L2 latch_b P1 preamp L3 latch_a
+                      L4 latch_b P2 preamp L5 latch_a L6 latch_b P3 preamp Ld3 latch_d} {
         set w [expr {$kind eq "preamp" ? 16.8 : 12.4}]
         set cx($n) [expr {$x + $w / 2.}]
         set cell($n) $kind
@@ -585,7 +592,7 @@ proc bank {} {
         set c $cx($n)
         switch $cell($n) {
             preamp  {set drops [list [expr {$c + 0.97}] $yp [expr {$c - 0.97}] $yn]}
-            latch_a {set drops [list [expr {$c - 4.04}] $yp [expr {$c + 4.04}] $yp [expr {$c - 1.92}] $yn [expr {$c + 1.92}] $yn]}
+            latch_a - latch_d {set drops [list [expr {$c - 4.04}] $yp [expr {$c + 4.04}] $yp [expr {$c - 1.92}] $yn [expr {$c + 1.92}] $yn]}
             latch_b {set drops [list [expr {$c - 1.92}] $yp [expr {$c + 1.92}] $yp [expr {$c - 4.04}] $yn [expr {$c + 4.04}] $yn]}
         }
         foreach {xd y} $drops {
@@ -684,6 +691,7 @@ file mkdir build/layout
 cd build/layout
 latch a
 latch b
+latch d
 preamp
 driver
 bank
