@@ -244,6 +244,63 @@ Where the drawn bank loses its time
    and -40 C and 1.31 to 1.89 ns at 85 C, and at both temperatures the falling case of fine 1,
    which has 0.7 mV of overdrive left after its systematic offset, does not decide.
 
+Set-reset latch waiting for the losing node
+   In the PMOS-input latch both rn and rp rise together before they part, and at ss and -40 C
+   the losing node reaches about 0.65 V before it falls back. In the NOR set-reset latch a rising
+   dec needed qb to fall first and then pulled q up through two PMOS in series, one of them gated
+   by the losing node, so every rising decision waited for that node to come down. Rising cases
+   took 0.25 to 0.35 ns longer than falling ones on the extracted bank. The set-reset latch is now
+   driven from both sides: rn pulls q down directly, rp pulls it up through a small inverter, and
+   a pair of weak inverters only holds q while rn and rp are reset. On the extracted netlist with
+   the devices edited, the worst case at ss and -40 C went from 1.99 to 1.70 ns, and the bank's
+   supply charge at tt rose by under 0.5 %. A low-threshold NMOS in the small inverters gained
+   only 0.02 ns more.
+
+Preamplifier clock gating ran the output reset into the tail
+   The second tail half was clocked through an inverter and a NOR gate, so it turned off two gate
+   delays after the first half, while the output reset PMOS were already pulling the outputs up.
+   The bank's supply charge over 30 comparisons at tt (``bank_delay`` deck with the extracted
+   netlist edited) fell from 78.1 to 70.5 pC when the second half was clocked directly and put
+   in series with a static enable, about 0.9 pJ a conversion. Decisions at ss became 0.06 ns
+   faster. In slow mode the enable is off, and the idle half's gate is still clocked, which costs
+   far less than the gating logic did.
+
+Cross-coupled PMOS width
+   At 1 um the cross-coupled PMOS set how fast rn and rp part once xn and xp are up. At 2 um, drawn
+   as two fingers of 1 um with rn or rp on the shared middle column, the worst case at ss fell by
+   about 0.15 ns on the edited netlist, and 3 um gained only 0.03 ns more. The latch tails moved
+   0.3 um outward to make room, and both n-wells of the latch now run to the cell edges, where
+   they merge with the next latch's, because islands closer than 1.27 um are a DRC error.
+
+Generator slips in the redrawn latch
+   A two-finger device of 0.15 um length comes out 2.10 by 2.66 um, larger than two single
+   fingers suggest, and its gate contacts alternate between the lower and upper edge. The first
+   two-finger clock inverter therefore had its drain column run through a gate contact, which
+   joined clkb with vss and vdda. Extraction of the latch alone showed the short, and LVS named
+   only vdda and vss. The clock inverter is now one finger of each type in the centre. Devices
+   of different heights cannot share a guard-ring edge, so the set-reset rows keep gaps between
+   them and the keepers sit in a row of their own under the output tracks.
+
+Dummy latches heavier than the interpolating neighbour
+   With the faster latch the end thresholds moved further out on the extracted bank at ss and
+   -40 C (fine 1 -2.2 mV, fine 7 +1.8 mV), and at the fast corners the falling cases of coarse 1
+   and fine 1 and both cases of coarse 7 decided wrongly at 2 mV. In the dummy all of the tail
+   current flows through the one input pair that sees the preamplifier output, while in the
+   interpolating latch on the other output the partner input takes its share, so the dummy loads
+   its output more. On the schematic the offset fell from -1.4 to 0 mV at ss with the dummy's
+   input pairs 6.7 instead of 7 um wide, and stayed within 1 mV at tt and ff for fine and coarse.
+   A capacitor on the partner output instead moved the interpolating latch with it. The latch
+   subcircuit takes the input width as a parameter (``win``), the dummies are a third drawn
+   variant with 1.64 um units whose sources are tapped on the lower bar only, and LVS checks the
+   width. On the extracted bank without mismatch at ss, 1.62 V and -40 C the end thresholds now
+   read -0.53 mV (fine 1), -0.22 mV (fine 7) and +0.66 mV (coarse 1).
+
+Faster latch, lower offset reading
+   The offset search reads a threshold as the input at which dec is high at the end of a 2.2 ns
+   run, so a slow decision near the threshold reads as low. With the faster latch every threshold
+   of the extracted bank moved by about -0.7 mV at ss, the same for each of these changes on its
+   own, so part of the earlier systematic offsets was this timing bias rather than imbalance.
+
 Systematic offsets of the extracted bank
    Without mismatch the first drawn bank read up to 8 mV at the end latches (coarse 1 -8.0,
    fine 1 -6.7, fine 7 +5.0 and coarse 7 +6.2 mV at tt), although each preamplifier's two nets
