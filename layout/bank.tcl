@@ -26,10 +26,10 @@ set size(drv_ck_p)    {2 0.15 2}    ;# XMck_p, w=4
 set size(drv_ck_n)    {2 0.15 1}    ;# XMck_n
 set size(drv_pg_p)    {1.5 0.15 2}  ;# XMpg_p, w=3
 set size(drv_pg_n)    {2 0.15 1}    ;# XMpg_n
-set size(drv_pd_p)    {3 0.15 8}    ;# XMpd_p, w=24
-set size(drv_pd_n)    {2 0.15 4}    ;# XMpd_n, w=8
-set size(drv_ld_p)    {4 0.15 4}    ;# XMld_p, w=16
-set size(drv_ld_n)    {2 0.15 4}    ;# XMld_n, w=8
+set size(drv_pd_p)    {3 0.15 6}    ;# XMpd_p, w=18
+set size(drv_pd_n)    {2 0.15 3}    ;# XMpd_n, w=6
+set size(drv_ld_p)    {4 0.15 3}    ;# XMld_p, w=12
+set size(drv_ld_n)    {2 0.15 3}    ;# XMld_n, w=6
 
 # geometry in um, on the 5 nm grid
 units internal
@@ -511,8 +511,8 @@ proc driver {} {
     set pdn [dev XDpdn n drv_pd_n -6.2 -3.57]
     set ldn [dev XDldn n drv_ld_n 1.5 -3.57]
     set ckn [dev XDckn n drv_ck_n 5.2 -3.57]
-    foreach {d s dr xs xd yd} [list $pgn {0} {1} -8.13 -7.72 $tb  $pdn {0 2 4} {1 3} -4.67 -4.67 $tp \
-                                   $ldn {0 2 4} {1 3} 3.03 3.03 $tl  $ckn {0} {1} 5.77 6.38 $tk] {
+    foreach {d s dr xs xd yd} [list $pgn {0} {1} -8.13 -7.72 $tb  $pdn {0 2} {1 3} -4.67 -4.67 $tp \
+                                   $ldn {0 2} {1 3} 3.03 3.03 $tl  $ckn {0} {1} 5.77 6.38 $tk] {
         bars $d $s -1.2 $xs
         vw m3 $xs -1.2 0.1 0.3; via2 $xs 0.1; via1 $xs 0.1
         bars $d $dr -2.4 $xd
@@ -529,8 +529,8 @@ proc driver {} {
     set pdp [dev XDpdp p drv_pd_p -6.2 -11.56]
     set ldp [dev XDldp p drv_ld_p 1.5 -12.56]
     set ckp [dev XDckp p drv_ck_p 5.5 -10.56]
-    foreach {d s dr xs xd yd} [list $pgp {0 2} {1} -8.23 -7.72 $tb  $pdp {0 2 4 6 8} {1 3 5 7} -3.71 -3.71 $tp \
-                                   $ldp {0 2 4} {1 3} 3.03 3.03 $tl  $ckp {0 2} {1} 6.07 6.38 $tk] {
+    foreach {d s dr xs xd yd} [list $pgp {0 2} {1} -8.23 -7.72 $tb  $pdp {0 2 4 6} {1 3 5} -3.71 -3.71 $tp \
+                                   $ldp {0 2} {1 3} 3.03 3.03 $tl  $ckp {0 2} {1} 6.07 6.38 $tk] {
         set st [g $d st]
         bars $d $dr [expr {$st - 0.3}] $xd
         vw m3 $xd [expr {$st - 0.3}] $yd 0.3; via2 $xd $yd
