@@ -256,14 +256,17 @@ Set-reset latch waiting for the losing node
    supply charge at tt rose by under 0.5 %. A low-threshold NMOS in the small inverters gained
    only 0.02 ns more.
 
-Preamplifier clock gating ran the output reset into the tail
-   The second tail half was clocked through an inverter and a NOR gate, so it turned off two gate
-   delays after the first half, while the output reset PMOS were already pulling the outputs up.
-   The bank's supply charge over 30 comparisons at tt (``bank_delay`` deck with the extracted
-   netlist edited) fell from 78.1 to 70.5 pC when the second half was clocked directly and put
-   in series with a static enable, about 0.9 pJ a conversion. Decisions at ss became 0.06 ns
-   faster. In slow mode the enable is off, and the idle half's gate is still clocked, which costs
-   far less than the gating logic did.
+Preamplifier clock gating
+   The second tail half was clocked through an inverter and a NOR gate, so it turned on and off
+   two gate delays after the first half. It is now clocked directly and put in series with a
+   static enable, which the mode inverter drives, and decisions at ss became 0.06 ns faster. On
+   the extracted netlist with the gating devices deleted and the enable tied high, the bank's
+   supply charge over 30 comparisons at tt (``bank_delay`` deck) fell from 78.1 to 70.5 pC, but
+   that edit left the gating nets' wiring floating. The drawn bank with this change, the driven
+   set-reset latch, the wider cross-coupled PMOS and the narrower dummies read 77.8 pC on the same
+   deck, and fast-mode energy in the converter stayed at 24.87 pJ (``ramp_fast`` at tt on 7746efb,
+   before the dummy change), so the saving did not survive the layout. In slow mode the enable is off and the idle half's gate is still
+   clocked.
 
 Cross-coupled PMOS width
    At 1 um the cross-coupled PMOS set how fast rn and rp part once xn and xp are up. At 2 um, drawn
