@@ -3,8 +3,9 @@
 .subckt preamp inp inn outp outn clk slow vdda vss
 
 * input pair, 3.6 um2 each for about 2.5 mV offset
-XMin_p outn inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMin_n outp inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* It is drawn short and wide at that area for a third more current, so the latch decides sooner.
+XMin_p outn inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.45 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMin_n outp inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.45 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tail halves, the second one idle in slow mode
 * The second half is a clocked device over a static enable, both twice as wide. It turns

@@ -3,8 +3,8 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bank.tcl
 
 # device sizes, w l (um) and fingers, as in cells/*.spice
-set size(pre_in)      {1.5 0.6 2}   ;# XMin_p, XMin_n: two units each, w=6
-set size(pre_dummy)   {1.5 0.6 1}   ;# input pair end dummies, all on vss
+set size(pre_in)      {2 0.45 2}    ;# XMin_p, XMin_n: two units each, w=8
+set size(pre_dummy)   {2 0.45 1}    ;# input pair end dummies, all on vss
 set size(pre_tail)    {2 0.15 1}    ;# XMtail1
 set size(pre_stack)   {4 0.15 1}    ;# XMtail2 over XMenable
 set size(pre_rst)     {1.5 0.15 1}  ;# XMrst_p, XMrst_n
@@ -355,7 +355,7 @@ proc preamp {} {
     cellname create preamp
     load preamp
     lassign {-3.3 -3.85 -4.35 -4.8 -5.05} h1 hsh yip yin yg1
-    lassign {-8.46 -8.96 -9.46 -9.96} mt mn mp mb
+    lassign {-8.96 -9.46 -9.96 -10.46} mt mn mp mb
     set yg2 -14.9
     lassign {-15.5 -16.0} h2t h2s
     lassign {-22.75 -23.25} h3c h3s
@@ -375,12 +375,12 @@ proc preamp {} {
     rect nwell -2.245 -3.075 2.245 0.265
 
     # input quad in two rows, A B over B A, A = inp and outn; drains meet in the channel between
-    set tl [dev XPinA1 n pre_in -2.92 -8.11 0 botc 0]
-    set tr [dev XPinB1 n pre_in 0 -8.11 1 botc 0]
-    set bl [dev XPinB2 n pre_in -3.81 -13.71 0 topc 0]
-    set br [dev XPinA2 n pre_in 0.89 -13.71 1 topc 0]
+    set tl [dev XPinA1 n pre_in -2.62 -8.61 0 botc 0]
+    set tr [dev XPinB1 n pre_in 0 -8.61 1 botc 0]
+    set bl [dev XPinB2 n pre_in -3.36 -14.21 0 topc 0]
+    set br [dev XPinA2 n pre_in 0.74 -14.21 1 topc 0]
     set dums {}
-    foreach {name x y f c} {XPd1 -4.95 -8.11 0 botc  XPd2 2.92 -8.11 1 botc  XPd3 -5.84 -13.71 0 topc  XPd4 3.81 -13.71 1 topc} {
+    foreach {name x y f c} {XPd1 -4.5 -8.61 0 botc  XPd2 2.62 -8.61 1 botc  XPd3 -5.24 -14.21 0 topc  XPd4 3.36 -14.21 1 topc} {
         lappend dums [dev $name n pre_dummy $x $y $f $c 0]
     }
     foreach d [lrange $dums 0 1] {
@@ -403,7 +403,7 @@ proc preamp {} {
     hw m2 $mt -2.5 2.5
     hw m2 $mn [col $tl 1] [col $br 1]
     hw m2 $mp [col $bl 1] [col $tr 1]
-    hw m2 $mb -3.24 3.24
+    hw m2 $mb [col $bl 0] [col $br 0]
     via2 -0.97 $mn; via2 0.97 $mp
     foreach x {-0.97 0.97} {vw m3 $x $mp 1.0 0.3}
     foreach x {-2.5 2.5} {
