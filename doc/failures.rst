@@ -64,6 +64,22 @@ Overstress at ff
    input inverter made it worse (2.033 V on its own devices). Sizing alone does not bring the row
    to 1.98 V, and the row stays open in ``signoff/pending`` with its figure.
 
+Overstress at ff, structural trials
+   Four more trials, each on ``sampler_stress`` at ff with the schematic, did not reach 1.98 V.
+   A device lifting the bottom plate from the input during track read 2.085 V, because the plate
+   rose before the boost capacitor was tied to the gate. A slower start of track alone read
+   2.039 V but raised the hold error at ss to 11.6 mV. A search over the input-inverter, delay
+   and start sizes (hold error at ss kept under 10 mV, energy under 0.848 pJ) with an NMOS
+   capacitor from hold to the delayed track node read 2.025 V, with SFDR of 69.7 to 71.8 dB, a
+   hold error of 8.9 mV at ss and 0.812 pJ, but a hold error of 18.8 mV at ss and 85 C against
+   13.9 mV now, so it was not taken. A PMOS keeper on hold cut the hold overshoot to 2.001 V but
+   cost 0.90 to 0.94 pJ and put 2.024 to 2.039 V on the switch from gate to drain. With any of
+   these, the figure is set by the input inverter's overshoot on hold (about 45 mV above vdda
+   just after the sampling edge) and the switch gate dipping 36 mV below ground at the track
+   edge. The bench itself reads 1.9807 V at ff on the first inverter's NMOS, because its 1 ohm
+   ground resistor carries the DAC and preamplifier current, so vss sits 0.72 mV below the ground
+   that the sample clock is referred to.
+
 Energy of the mended sampler
    The keeper, delay capacitor, wider input device and larger boost capacitor raised the pair's
    vdda energy from 0.554 to 1.154 pJ a conversion (tt, 100 MS/s, a temporary deck that integrates
