@@ -5,9 +5,11 @@
 * input buffers
 * Two small inverters ahead of each driver keep the load on the logic near one gate, because
 * the bit-5 driver input alone is about 30 fF and a weak logic cell then moves the plates too late in track.
+* The second bit-5 inverter has a low-threshold NMOS, so that at ss a falling d5 reaches the
+* driver about as early as a rising one.
 XMbuf5an inverted5 d5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMbuf5ap inverted5 d5 vdda vdda sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XMbuf5bn buffered5 inverted5 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMbuf5bn buffered5 inverted5 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMbuf5bp buffered5 inverted5 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMbuf4an inverted4 d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMbuf4ap inverted4 d4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -32,28 +34,36 @@ XMbuf0bp buffered0 inverted0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 
 * bottom-plate drivers
 * Two inverters per bit, the second between vrefp and vrefn, so a bit of 1 leaves its
-* plate on vrefp. Its PMOS is four times its NMOS because the PMOS gate drive is only
-* vrefp. The first stage is about a quarter of the second.
+* plate on vrefp. The first stage is about a quarter of the second.
+* The last NMOS is a low-threshold device at three quarters of the scaled width. Its gate drive
+* falls with vdda and its source sits on vrefn, so at ss a regular NMOS let the falling MSB plate
+* trail the rising one by 55 ps. Mid-swing it now carries a third more current at ss and about
+* the same at tt.
+* The PMOS of bits 4, 3, 1 and 0 are 15 % over the binary scale. In an MSB step these bits hold
+* their plates on vrefp against the kick from the top plate, and at scale they recovered later
+* than the MSB plate settled.
 
-* bit 5 driver, 0.4 ns to 0.1 LSB at ss
-XMfirst5n bar5 buffered5 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMfirst5p bar5 buffered5 vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMlast5n plate5 bar5 vrefn vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* bit 5 driver, 0.41 ns to 0.1 LSB at ss
+XMfirst5n bar5 buffered5 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMfirst5p bar5 buffered5 vdda vdda sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
+XMlast5n plate5 bar5 vrefn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMlast5p plate5 bar5 vrefp vdda sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * bit 4 driver, half of bit 5
 XMfirst4n bar4 buffered4 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMfirst4p bar4 buffered4 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMlast4n plate4 bar4 vrefn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMlast4p plate4 bar4 vrefp vdda sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMlast4n plate4 bar4 vrefn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMlast4p plate4 bar4 vrefp vdda sky130_fd_pr__pfet_01v8 w=37 l=0.15 ad=10.73 as=10.73 pd=74.58 ps=74.58
 
 * bit 3 driver, quarter of bit 5
 XMfirst3n bar3 buffered3 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.362 as=0.362 pd=3.08 ps=3.08
 XMfirst3p bar3 buffered3 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMlast3n plate3 bar3 vrefn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMlast3p plate3 bar3 vrefp vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMlast3n plate3 bar3 vrefn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMlast3p plate3 bar3 vrefp vdda sky130_fd_pr__pfet_01v8 w=18.5 l=0.15 ad=5.365 as=5.365 pd=37.58 ps=37.58
 
 * bit 2 driver, eighth of bit 5
+* Bit 2 keeps its regular devices. Its 2 um NMOS is within 5 % of the scaled low-threshold one
+* at ss, and scaling bit 2 like bits 4 and 3 gave no faster MSB settling.
 XMfirst2n bar2 buffered2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMfirst2p bar2 buffered2 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlast2n plate2 bar2 vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -62,14 +72,14 @@ XMlast2p plate2 bar2 vrefp vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.
 * bit 1 driver, sixteenth of bit 5
 XMfirst1n bar1 buffered1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMfirst1p bar1 buffered1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlast1n plate1 bar1 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlast1p plate1 bar1 vrefp vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlast1n plate1 bar1 vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08
+XMlast1p plate1 bar1 vrefp vdda sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
 
-* bit 0 driver, thirty-second of bit 5
+* bit 0 driver, thirty-second of bit 5, last NMOS at the kit minimum
 XMfirst0n bar0 buffered0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMfirst0p bar0 buffered0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMlast0n plate0 bar0 vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlast0p plate0 bar0 vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlast0n plate0 bar0 vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMlast0p plate0 bar0 vrefp vdda sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
 
 * unit capacitors, 2 um by 2 um
 * one instance a unit, so every unit draws its own mismatch
