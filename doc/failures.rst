@@ -14,6 +14,20 @@ MSB settling at ss took 1.26 ns against 0.5 ns
    four to six times wider and the first stages about a quarter of the last, which gives 0.41 ns
    (``cdac_step``, ``settle_ns`` at ss).
 
+MSB settling at ss after the input buffers
+   The buffers ahead of the drivers, added for the logic's sake, brought MSB settling at ss back
+   to 0.568 ns. At ss the standard last-stage NMOS made the falling MSB plate lag the rising one
+   by 54 ps, and the plates of the smaller bits, which stay on vrefp during an MSB step, were slow
+   to recover from the kick off the top plate. The last-stage NMOS of bits 5, 4, 3, 1 and 0 are
+   now low-threshold devices at three quarters of their width, the last-stage PMOS of bits 4, 3,
+   1 and 0 are 15 % wider, the bit-5 first stage is a little smaller, and the second bit-5 buffer
+   has a low-threshold NMOS. MSB settling reads 0.408 ns at ss, 0.342 ns at tt and 0.272 ns at ff
+   (``cdac_step``), and 0.277 to 0.419 ns at the nine crossings (``cdac_step`` on
+   ``mk/crossings.toml``). The DAC pair takes 1.4 % less energy with every bit switched once.
+   Bit 5 alone 0.85 times as wide gave 0.514 ns, and low-threshold NMOS at 0.625 of the width
+   missed at ss and 85 C (0.516 ns). Bit 2 keeps its regular devices, because scaling it like
+   the others gave no faster settling (0.424 ns).
+
 Bottom plates not settled at the sampling edge
    The same weak drivers left a -14.7 mV differential offset on the held sample at ss, and the
    sampler SFDR at ss was 72.3 dB. The driver fix above removed it (-0.07 mV, 76.7 dB).
@@ -313,6 +327,18 @@ Dummy latches heavier than the interpolating neighbour
    variant with 1.64 um units whose sources are tapped on the lower bar only, and LVS checks the
    width. On the extracted bank without mismatch at ss, 1.62 V and -40 C the end thresholds now
    read -0.53 mV (fine 1), -0.22 mV (fine 7) and +0.66 mV (coarse 1).
+
+Decision time met with a faster preamplifier
+   With the redrawn latch the worst case at ss and -40 C was 1.60 ns, set by the directly driven
+   latches, which engage only once both preamplifier outputs have fallen about 1.1 V. The
+   preamplifier input pair is now 8 um by 0.45 um in place of 6 um by 0.6 um, the same gate
+   area, so the same mismatch and about the same load on the DAC, but a third more current
+   (array gain 0.957 to 0.970 at ff and ss, against 0.958 to 0.971). That costs about 0.12 pJ a
+   conversion, which the clock drivers of the bank pay back at three quarters of their former
+   width with no loss of speed. The extracted bank then decides every case in 1.40 ns at ss and
+   -40 C and within 1.5 ns at all twelve corners of ``signoff/bank.toml``, and the largest
+   systematic offset at ss is 0.84 mV (coarse 3). Wider pairs at the old length would have loaded
+   the DAC by a third more, and a 10 um latch tail saved 0.11 pJ for 0.01 ns.
 
 Faster latch, lower offset reading
    The offset search reads a threshold as the input at which dec is high at the end of a 2.2 ns
