@@ -32,8 +32,9 @@ case below was taken into the design. The last column names the bench or test th
      - serious
      - A NAND SR latch behind a StrongARM whose outputs rest low reads 1 on both sides through every
        reset, so no decision is held and only half of the delay cases toggle ``dec``.
-     - NOR SR latch. ``bank_delay`` alternates the sign of the overdrive so that every decision
-       toggles its output.
+     - A set-reset latch that holds while rn and rp rest low: first a NOR latch, now one driven
+       from both sides with weak keepers. ``bank_delay`` alternates the sign of the overdrive so
+       that every decision toggles its output.
      - ``bank_delay`` times all 28 cases and fails when one is missing. ``latch_hold`` checks that
        ``q`` holds through reset.
    * - R3

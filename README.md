@@ -179,8 +179,11 @@ row, with the clock drivers centred below L3. `make layout-png` redraws the pict
 decision-time row at twelve corners (the three locked ones and nine crossings of process,
 supply, temperature and passives). `signoff/freqdual.toml` simulates the extracted bank in every
 bench that includes it. The extracted bank is slower than the schematic, mostly through the
-wiring of the latch outputs and of the preamplifier outputs, and its decision-time and
-systematic-offset rows stand in `signoff/pending` with their figures (see `doc/failures.rst`).
+wiring of the latch outputs and of the preamplifier outputs. Its latches hold each decision in a
+set-reset latch that is driven from both sides, so a rising and a falling dec take about as long,
+and the dummy latches at the row ends have input pairs 6.3 % narrower than the others, because
+a dummy's single conducting input loads its output more than an interpolating neighbour does.
+The latch subcircuit takes that width as its parameter `win`, and LVS checks it.
 
 ## Layout of the repository
 
