@@ -112,65 +112,65 @@ shortest bench was run there once. The comparator bank's crossings are corners o
      - 1.62 V, -40 C
      - 1.98 V, 85 C
    * - SFDR, dB (at least 50)
-     - 66.57
-     - 71.53
-     - 76.70
-     - 78.02
-     - 69.93
-     - 75.22
-     - 68.61
-     - 76.81
-     - 68.65
+     - 66.91
+     - 71.94
+     - 76.88
+     - 77.98
+     - 69.95
+     - 74.87
+     - 68.75
+     - 77.13
+     - 68.62
    * - Largest device voltage, V (at most 1.98)
-     - 1.813
+     - 1.818
      - 1.700
      - **2.065**
      - 1.744
-     - 1.721
+     - 1.722
      - 1.761
-     - 1.774
+     - 1.778
      - 1.829
-     - **2.136**
+     - **2.135**
    * - Held sample error, mV (at most 12.5)
-     - **13.93**
-     - 2.53
-     - 2.78
+     - **14.34**
+     - 2.54
+     - 2.80
      - 1.88
-     - 2.84
-     - 1.75
-     - 4.17
-     - 1.90
-     - 2.48
+     - 2.94
+     - 1.74
+     - 4.32
+     - 1.87
+     - 2.55
    * - Bit-5 step, mV (760 to 840)
-     - 804.14
-     - 793.67
-     - 794.16
-     - 800.82
-     - 800.46
-     - 799.04
-     - 798.59
-     - 793.04
-     - 804.96
+     - 803.40
+     - 792.26
+     - 792.71
+     - 799.77
+     - 799.43
+     - 797.99
+     - 797.58
+     - 791.95
+     - 803.99
    * - Array gain (0.9501 to 0.9782)
-     - 0.9708
-     - 0.9584
-     - 0.9588
-     - 0.9668
-     - 0.9665
-     - 0.9647
-     - 0.9642
-     - 0.9575
-     - 0.9718
+     - 0.9699
+     - 0.9566
+     - 0.9570
+     - 0.9655
+     - 0.9652
+     - 0.9633
+     - 0.9630
+     - 0.9561
+     - 0.9706
    * - MSB settling, ns (at most 0.5)
-     - 0.488
-     - 0.364
-     - 0.262
-     - **0.513**
-     - 0.388
-     - 0.437
-     - 0.423
-     - **0.506**
-     - 0.290
+     - 0.420
+     - 0.319
+     - 0.277
+     - 0.408
+     - 0.381
+     - 0.323
+     - 0.340
+     - 0.394
+     - 0.296
    * - Latch hold errors (0)
      - 0
      - 0
@@ -182,15 +182,14 @@ shortest bench was run there once. The comparator bank's crossings are corners o
      - 0
      - 0
 
-All rows come from one ``make crossings`` run with the present sampler and latch. Bit steps 4
-to 0 stay within 0.6 % of their ideal values at every crossing. The misses are the ones already
-open at the locked corners. The MSB settling misses at 1.62 V and -40 C with slow NMOS (sf_cold,
-and ss with low passives), for the same reason as at ss: the input buffers ahead of the drivers
-and the weak last-stage NMOS on vrefn. The sampler's largest device voltage misses at both 1.98 V
-crossings, for the reasons given in the failure notes for ff. The held sample misses by 1.4 mV at
-ss, 1.62 V and 85 C, where the delayed start of tracking costs most. The sampler's energy cut
-lowered SFDR by 1.7 to 6.3 dB at the crossings and raised this error from 13.1 mV. No crossing failed a block that
-works at the locked corners.
+All rows come from one ``make crossings`` run (11.6 minutes of wall time on two cores) on the
+sampler, DAC and latch as they are now, with the DAC loaded by the present preamplifiers. Bit
+steps 4 to 0 stay within 1.1 % of their ideal values at every crossing. MSB settling is now met at
+every crossing, after the DAC driver change described in the failure notes. The misses are the
+sampler's: its largest device voltage misses at both 1.98 V crossings, for the reasons given in
+the failure notes for ff, and the held sample misses by 1.8 mV at ss, 1.62 V and 85 C, where the
+delayed start of tracking costs most (13.93 mV before the preamplifier's input pair changed).
+No crossing failed a block that works at the locked corners.
 
 The bank's decision time at 2 mV overdrive was first run on the schematic at all twelve corners
 of ``signoff/bank.toml``, with the latch as it was before its cross-coupled PMOS became
