@@ -134,13 +134,12 @@ the logic bench and the logic flow, which are not built yet.
      - At ss, 1.62 V and -40 C the interpolated coarse decision rests on a preamplifier difference
        that has collapsed to about 7 mV when the latch's PMOS pair engages, and extraction adds
        capacitance exactly on these nets.
-     - The compared nets are drawn as mirror images (matched within 0.05 fF), and the output
-       lines of neighbouring preamplifiers are shielded from each other. The latch floorplan was
-       redrawn twice and the cross-coupled NMOS are low-threshold devices. The extracted bank
-       still takes up to 1.99 ns, through the wiring of the latch outputs and the preamplifier
-       outputs, so the row stays open with its attempts recorded in the failure notes. Wider
-       cross-coupled and set-reset devices in a taller latch are the next step (1.68 ns on the
-       edited netlist).
+     - The compared nets are drawn as mirror images, and the output lines of neighbouring
+       preamplifiers are shielded from each other. The latch was redrawn with low-threshold
+       cross-coupled devices, 2 um cross-coupled PMOS and a set-reset latch driven from both
+       sides, the dummy latches were trimmed to load their outputs like the interpolating
+       neighbours, and the preamplifier input pair carries a third more current at the same
+       gate area. The extracted bank decides every case within 1.40 ns at ss and -40 C.
      - ``bank_decision`` on the extracted bank (both temperatures at ss), ``bank.toml`` at twelve
        corners, and the systematic-offset row.
    * - C2
@@ -150,7 +149,8 @@ the logic bench and the logic flow, which are not built yet.
      - The bottom plate is held on vss until a delayed track signal releases it, the gate
        pull-down has two cascodes, and the precharge device is shielded. At ff the limit equals
        the supply, and several devices still read 2.02 to 2.06 V, the largest where the keeper's
-       release pulls the bottom plate below ground, so that row is open.
+       release pulls the bottom plate below ground. Seven sizings and structures are recorded in
+       the failure notes (the best 2.025 V), so that row stays open.
      - ``sampler_stress`` rows ``sampler_stress`` (largest device voltage) and ``sampler_hold``
        (held sample within half an LSB) at every corner.
    * - C3
@@ -179,10 +179,11 @@ the logic bench and the logic flow, which are not built yet.
      - moderate
      - At ss and -40 C a capacitance imbalance of 0.15 fF between two compared nets equals the
        2 mV overdrive, and a row at tt would pass a layout that fails at ss.
-     - Compared nets matched within 0.05 fF in the drawn bank, and vdda shields between the output
-       lines of neighbouring preamplifiers, whose coupling had put up to 8 mV on the end latches.
-       The systematic offset is judged at ss, 1.62 V, -40 C by an exact search of every
-       threshold. It reads 2.5 mV against the 1 mV bound, so the row is open.
+     - Compared nets drawn as mirror images in the drawn bank, vdda shields between the output
+       lines of neighbouring preamplifiers, whose coupling had put up to 8 mV on the end latches,
+       and dummy latches with input pairs 6.3 % narrower, because a dummy's one conducting input
+       loads its output more. The systematic offset is judged at ss, 1.62 V, -40 C by an exact
+       search of every threshold.
      - Own row ``bank_systematic_offset`` (``bank_offset`` with ``exact = 1`` at ss).
    * - C7
      - serious
@@ -195,6 +196,7 @@ the logic bench and the logic flow, which are not built yet.
      - Planted faults run last on a share of the cores, so a fault on a row with many runs costs
        as much again.
      - Each fault fails a row that one short run judges. The circuit fault (a DAC driver sourced
-       from vdda) fails ``cdac_step2``. The layout fault (one interpolation net drawn wide) is
-       written, but the row it is aimed at is not met yet on the extracted bank.
+       from vdda) fails ``cdac_step2``, and the layout fault (one interpolation net drawn 1 um
+       wide) fails ``bank_systematic_offset`` (fine 2 at 2.4 mV and coarse 2 at 4.3 mV at ss,
+       against 0.2 and -0.1 mV without it).
      - The ``[[fault]]`` entries and CI's wall time.

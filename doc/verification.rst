@@ -192,70 +192,55 @@ delayed start of tracking costs most (13.93 mV before the preamplifier's input p
 No crossing failed a block that works at the locked corners.
 
 The bank's decision time at 2 mV overdrive was first run on the schematic at all twelve corners
-of ``signoff/bank.toml``, with the latch as it was before its cross-coupled PMOS became
-low-threshold devices: 0.66 ns at ff with high passives to 1.26 ns at ss with low passives, so
-every crossing met 1.5 ns (tt 0.85, ss 1.26, ff 0.67, ss_hot 1.12, ff_low 0.80, ff_cold 0.68,
-sf_cold 1.10, sf_hot 0.93, fs_cold 1.09, fs_hot 0.98 ns). The table below is from ``signoff run
-signoff/bank.toml`` in ``.ci/run`` on a clean clone of commit 74b7fbe, on the extracted bank with
-its shielded output bus, the redrawn latch and its low-threshold cross-coupled devices. The cases
-that do not decide at 2 mV are the end latches', whose systematic offsets (up to 2.4 mV at tt)
-leave little or no overdrive in one direction.
+of ``signoff/bank.toml``: 0.66 ns at ff with high passives to 1.26 ns at ss with low passives. The
+table below is from ``signoff run signoff/bank.toml`` in ``.ci/run`` on a clean clone of commit
+0bc588e, on the extracted bank with the driven set-reset latch, the trimmed dummies and the
+preamplifier's 8 um by 0.45 um input pair. Every one of the 28 cases decides at every corner.
+Before these changes (CI on 74b7fbe) the extracted bank took up to 2.00 ns, and 24 to 28 cases
+decided, the missing ones at the end latches.
 
 .. list-table:: Extracted bank, ``bank_delay`` at 2 mV overdrive
    :header-rows: 1
 
    * - Corner
      - Cases decided (of 28)
-     - Fastest and slowest decided case (ns)
-     - Cases not decided
+     - Fastest and slowest case (ns)
    * - tt
-     - 27
-     - 0.95 to 1.37
-     - fine 1 down
+     - 28
+     - 0.73 to 0.96
    * - ss (1.62 V, -40 C)
-     - 27
-     - 1.32 to 1.99
-     - fine 1 down
+     - 28
+     - 1.03 to 1.40
    * - ff (1.98 V, 85 C)
-     - 26
-     - 0.76 to 1.10
-     - coarse 1 and fine 1 down
+     - 28
+     - 0.58 to 0.78
    * - ss_hot (1.62 V, 85 C)
-     - 27
-     - 1.31 to 1.89
-     - fine 1 down
+     - 28
+     - 1.01 to 1.27
    * - ff_low (1.62 V, 85 C)
-     - 24
-     - 0.92 to 1.25
-     - coarse 1 and fine 1 down, fine 7 both
+     - 28
+     - 0.72 to 0.90
    * - ff_cold (1.98 V, -40 C)
-     - 27
-     - 0.70 to 1.06
-     - fine 1 down
+     - 28
+     - 0.55 to 0.77
    * - sf_cold (1.62 V, -40 C)
-     - 25
-     - 1.09 to 1.56
-     - fine 1 down, fine 7 both
+     - 28
+     - 0.87 to 1.11
    * - sf_hot (1.62 V, 85 C)
-     - 24
-     - 1.09 to 1.50
-     - coarse 1 and fine 1 down, fine 7 both
+     - 28
+     - 0.85 to 1.04
    * - fs_cold (1.62 V, -40 C)
      - 28
-     - 1.10 to 1.68
-     - none
+     - 0.85 to 1.23
    * - fs_hot (1.62 V, 85 C)
-     - 27
-     - 1.14 to 1.59
-     - fine 1 down
+     - 28
+     - 0.85 to 1.12
    * - ss_lowrc (1.62 V, -40 C)
-     - 27
-     - 1.33 to 2.00
-     - fine 1 down
+     - 28
+     - 1.03 to 1.40
    * - ff_highrc (1.98 V, 85 C)
-     - 26
-     - 0.76 to 1.09
-     - coarse 1 and fine 1 down
+     - 28
+     - 0.58 to 0.78
 
 What is not run yet
 -------------------
@@ -263,9 +248,8 @@ What is not run yet
 The model, the agreement bench, the logic bench and the logic flow are not built, so their rows are
 not measured and stand in ``signoff/pending``. Only the comparator bank is drawn. Every converter
 bench simulates its extracted netlist (capacitance only, no wire resistance), and every other block
-is a schematic with estimated wire loads. Comparator noise has no estimate yet. One planted fault,
-in the DAC, is an entry. The layout fault is written but not an entry, because the row it is aimed
-at is not met on the extracted bank. The preamplifier's gain at 200 mV in slow mode and its input
+is a schematic with estimated wire loads. Comparator noise has no estimate yet. Two planted
+faults are entries, one in the DAC and one in the bank's layout. The preamplifier's gain at 200 mV in slow mode and its input
 capacitance have no bench of their own, and neither has the sampler's switch resistance. The
 sampler's junction reverse bias (about 3.3 V to the substrate at the switch gate node at ff) is not
 bounded by any row, and the sampler bench holds the DACs at the track preset, so a top plate left
