@@ -96,11 +96,14 @@ case below was taken into the design. The last column names the bench or test th
      - A preamplifier that discharges fully in every comparison draws the same charge with half its
        tail, and the logic, reference and sampler energy is spent once a conversion in either mode.
        The slow power row allows 32 pJ a conversion, so the mode pin could ship with no saving.
-     - The switched-off tail half gets no clock in slow mode. A stop that reset the preamplifiers
-       a fixed delay after the latch clock saved 0.3 pJ more in slow mode, but it cut off slow
-       interpolating decisions and was removed (see the failures). A stop taken from the latches'
-       own decisions needs a done output on the latch and is not built. The saving that remains is
-       small (bank energy at tt: 6.35 pJ fast, 6.25 pJ slow).
+     - The switched-off tail half was first kept off by gating its clock, which also left it on
+       after the clock fell in fast mode, so most of the saving was current that fast mode wasted.
+       Clocked directly and put over a static enable, the half now costs the same in both modes,
+       and slow mode takes 0.24 pJ a conversion more than fast mode at tt, so the goal is open. A
+       stop that reset the preamplifiers a fixed delay after the latch clock saved 0.3 pJ more in
+       slow mode, but it cut off slow interpolating decisions and was removed (see the failures).
+       A stop taken from the latches' own decisions needs a done output on the latch and is not
+       built. Holding the idle half's gate low in slow mode is the next step.
      - Own goal ``slow_energy_saving_pj`` over the own rows ``energy_fast`` and ``energy_slow``:
        slow-mode energy a conversion below fast mode at tt.
    * - S3

@@ -60,13 +60,14 @@ extracted layout (capacitance only). The other blocks are schematics with estima
 and no figure comes from the model, which is not built yet. Status words are signoff's own. Rows
 that read "not measured" or "missed" are on the pending list.
 
-In fast mode the converter uses 24.87 pJ a conversion at tt (15.7 pJ from vdda, 3.3 pJ from the
-logic supply, 5.8 pJ of reference charge), and 24.39 pJ in slow mode. With the schematic bank and
+In fast mode the converter uses 24.59 pJ a conversion at tt (15.5 pJ from vdda, 3.3 pJ from the
+logic supply, 5.8 pJ of reference charge), and 24.83 pJ in slow mode. With the schematic bank and
 the first sampler it used 21.6 pJ. Most of the difference is the extracted bank's wiring, which
 every comparison charges. Slow mode lowers the power about fourfold because it converts four times
-less often, while the energy a conversion drops by only 0.48 pJ, because a dynamic preamplifier
-discharges its outputs in every comparison whatever its tail current, and the latches, logic,
-sampler and references spend the same charge in either mode.
+less often, but a conversion costs 0.24 pJ more than in fast mode. A dynamic preamplifier
+discharges its outputs in every comparison whatever its tail current, the latches, logic, sampler
+and references spend the same charge in either mode, and the idle tail half's gate is still
+clocked in slow mode. The own goal that slow mode costs less stands on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
