@@ -295,8 +295,14 @@ Preamplifier clock gating
    that edit left the gating nets' wiring floating. The drawn bank with this change, the driven
    set-reset latch, the wider cross-coupled PMOS and the narrower dummies read 77.8 pC on the same
    deck, and fast-mode energy in the converter stayed at 24.87 pJ (``ramp_fast`` at tt on 7746efb,
-   before the dummy change), so the saving did not survive the layout. In slow mode the enable is off and the idle half's gate is still
-   clocked.
+   before the dummy change), so the saving did not survive the layout.
+
+   The same deck shows why slow mode stopped saving energy. The old bank drew 78.1 pC in fast mode
+   and 72.0 pC in slow mode, because in fast mode the late-off half drew current from the output
+   reset, and in slow mode it stayed off. The present bank draws 77.8 and 77.9 pC, and its idle
+   half's gate is clocked in both modes. In the converter at tt slow mode now costs 24.83 pJ a
+   conversion against 24.59 pJ in fast mode (CI on 0bc588e), so the own goal
+   ``slow_energy_saving_pj`` stays open until the idle half's gate is held low in slow mode.
 
 Cross-coupled PMOS width
    At 1 um the cross-coupled PMOS set how fast rn and rp part once xn and xp are up. At 2 um, drawn
