@@ -54,8 +54,8 @@ the following conversion. `valid` rises with the first word after reset and stay
 ## Results
 
 The tables are `spec/table.md` of `signoff run signoff/freqdual.toml` and `signoff run
-signoff/bank.toml` in `.ci/run` on a clean clone of commit 74b7fbe, copied as printed. Both ended
-SIGNOFF OPEN, and `.ci/run` passed in 1,229 s. The comparator bank in every converter bench is the
+signoff/bank.toml` in `.ci/run` on a clean clone of commit 4154f3b, copied as printed. The
+converter ended SIGNOFF OPEN and the drawn bank SIGNOFF PASS, and `.ci/run` passed in 1,842 s. The comparator bank in every converter bench is the
 extracted layout (capacitance only). The other blocks are schematics with estimated wire loads,
 and no figure comes from the model, which is not built yet. Status words are signoff's own. Rows
 that read "not measured" or "missed" are on the pending list.
@@ -79,20 +79,20 @@ clocked in slow mode. The own goal that slow mode costs less stands on the pendi
 | Transistors, fast mode, every corner: codes missing on the ramp | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | Transistors, slow mode, every corner: largest code error on a 128-sample full-scale ramp | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | Transistors, slow mode, every corner: codes missing on the ramp | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Extracted bank, fast mode: slowest decision after the preamplifier clock edge, every threshold at 2 mV overdrive | at most 1.5 |  | ns |  |  |  | not measured |
-| Mismatch, no trim: offset sigma of fine threshold 1 | at most 5 | 3.7935 | mV | tt, sigma of 30 samples | 3.7935 | 3.7935 | met |
-| Mismatch, no trim: offset sigma of fine threshold 2 (interpolated) | at most 5 | 3.2574 | mV | tt, sigma of 30 samples | 3.2574 | 3.2574 | met |
-| Mismatch, no trim: offset sigma of fine threshold 3 | at most 5 | 3.2244 | mV | tt, sigma of 30 samples | 3.2244 | 3.2244 | met |
-| Mismatch, no trim: offset sigma of fine threshold 4 (interpolated) | at most 5 | 3.0891 | mV | tt, sigma of 30 samples | 3.0891 | 3.0891 | met |
-| Mismatch, no trim: offset sigma of fine threshold 5 | at most 5 | 2.727 | mV | tt, sigma of 30 samples | 2.727 | 2.727 | met |
-| Mismatch, no trim: offset sigma of fine threshold 6 (interpolated) | at most 5 | 2.5269 | mV | tt, sigma of 30 samples | 2.5269 | 2.5269 | met |
-| Mismatch, no trim: offset sigma of fine threshold 7 | at most 5 | 3.343 | mV | tt, sigma of 30 samples | 3.343 | 3.343 | met |
-| Mismatch, no trim: offset sigma of coarse interpolated threshold 2 (-400 mV) | at most 8 | 3.7229 | mV | tt, sigma of 30 samples | 3.7229 | 3.7229 | met |
-| Mismatch, no trim: offset sigma of coarse interpolated threshold 4 (0 mV) | at most 8 | 3.6733 | mV | tt, sigma of 30 samples | 3.6733 | 3.6733 | met |
-| Mismatch, no trim: offset sigma of coarse interpolated threshold 6 (+400 mV) | at most 8 | 2.6959 | mV | tt, sigma of 30 samples | 2.6959 | 2.6959 | met |
-| Transistors, every corner: SFDR of the sampler loaded by its DACs, full scale, near Nyquist | at least 50 | 69.19 | dB | ff | 69.19 | 71.69 | met on the schematic |
-| Typical, fast mode at 100 MS/s: total power with logic and reference charge | at most 2.5 | 2.4869 | mW | tt | 2.4869 | 2.4869 | met on the schematic |
-| Typical, slow mode at 25 MS/s: total power with logic and reference charge | at most 0.8 | 0.60973 | mW | tt | 0.60973 | 0.60973 | met on the schematic |
+| Extracted bank, fast mode: slowest decision after the preamplifier clock edge, every threshold at 2 mV overdrive | at most 1.5 | 1.396 | ns | ss temp=-40 vdd=1.62 | 1.266 | 1.396 | met |
+| Mismatch, no trim: offset sigma of fine threshold 1 | at most 5 | 3.7501 | mV | tt, sigma of 30 samples | 3.7501 | 3.7501 | met |
+| Mismatch, no trim: offset sigma of fine threshold 2 (interpolated) | at most 5 | 2.9047 | mV | tt, sigma of 30 samples | 2.9047 | 2.9047 | met |
+| Mismatch, no trim: offset sigma of fine threshold 3 | at most 5 | 3.188 | mV | tt, sigma of 30 samples | 3.188 | 3.188 | met |
+| Mismatch, no trim: offset sigma of fine threshold 4 (interpolated) | at most 5 | 3.1937 | mV | tt, sigma of 30 samples | 3.1937 | 3.1937 | met |
+| Mismatch, no trim: offset sigma of fine threshold 5 | at most 5 | 2.7391 | mV | tt, sigma of 30 samples | 2.7391 | 2.7391 | met |
+| Mismatch, no trim: offset sigma of fine threshold 6 (interpolated) | at most 5 | 3.2714 | mV | tt, sigma of 30 samples | 3.2714 | 3.2714 | met |
+| Mismatch, no trim: offset sigma of fine threshold 7 | at most 5 | 3.4511 | mV | tt, sigma of 30 samples | 3.4511 | 3.4511 | met |
+| Mismatch, no trim: offset sigma of coarse interpolated threshold 2 (-400 mV) | at most 8 | 3.3678 | mV | tt, sigma of 30 samples | 3.3678 | 3.3678 | met |
+| Mismatch, no trim: offset sigma of coarse interpolated threshold 4 (0 mV) | at most 8 | 3.7393 | mV | tt, sigma of 30 samples | 3.7393 | 3.7393 | met |
+| Mismatch, no trim: offset sigma of coarse interpolated threshold 6 (+400 mV) | at most 8 | 3.6762 | mV | tt, sigma of 30 samples | 3.6762 | 3.6762 | met |
+| Transistors, every corner: SFDR of the sampler loaded by its DACs, full scale, near Nyquist | at least 50 | 69.12 | dB | ff | 69.12 | 71.94 | met on the schematic |
+| Typical, fast mode at 100 MS/s: total power with logic and reference charge | at most 2.5 | 2.4594 | mW | tt | 2.4594 | 2.4594 | met on the schematic |
+| Typical, slow mode at 25 MS/s: total power with logic and reference charge | at most 0.8 | 0.62077 | mW | tt | 0.62077 | 0.62077 | met on the schematic |
 | Model, fast mode, every corner and mismatch sample: SNDR near Nyquist | at least 34 |  | dB |  |  |  | not measured |
 | Model against the transistor ramp, fast mode, typical: rms code difference | at most 0.3 |  | LSB |  |  |  | not measured |
 | Self-checking logic bench around the converter model: failed checks | at most 0 |  | checks |  |  |  | not measured |
@@ -103,38 +103,38 @@ clocked in slow mode. The own goal that slow mode costs less stands on the pendi
 | Transistors, fast mode at 125 MS/s, typical: largest code error on the ramp | at most 1 | 1 | LSB | tt fsample=125000000.0 | 1 | 1 | met on the schematic (stretch) |
 | Transistors, fast mode at 125 MS/s, typical: codes missing on the ramp | at most 0 | 0 | codes | tt fsample=125000000.0 | 0 | 0 | met on the schematic (stretch) |
 | Model, fast mode, every corner and mismatch sample: SNDR near Nyquist | at least 36 |  | dB |  |  |  | not measured (stretch) |
-| Mismatch, no trim, slow mode: offset sigma of fine threshold 1 | at most 5 | 3.751 | mV | tt slow=1, sigma of 30 samples | 3.751 | 3.751 | met |
-| Mismatch, no trim, slow mode: offset sigma of fine threshold 2 (interpolated) | at most 5 | 3.221 | mV | tt slow=1, sigma of 30 samples | 3.221 | 3.221 | met |
-| Mismatch, no trim, slow mode: offset sigma of fine threshold 3 | at most 5 | 3.2207 | mV | tt slow=1, sigma of 30 samples | 3.2207 | 3.2207 | met |
-| Mismatch, no trim, slow mode: offset sigma of fine threshold 4 (interpolated) | at most 5 | 2.9565 | mV | tt slow=1, sigma of 30 samples | 2.9565 | 2.9565 | met |
-| Mismatch, no trim, slow mode: offset sigma of fine threshold 5 | at most 5 | 2.6968 | mV | tt slow=1, sigma of 30 samples | 2.6968 | 2.6968 | met |
-| Mismatch, no trim, slow mode: offset sigma of fine threshold 6 (interpolated) | at most 5 | 2.4606 | mV | tt slow=1, sigma of 30 samples | 2.4606 | 2.4606 | met |
-| Mismatch, no trim, slow mode: offset sigma of fine threshold 7 | at most 5 | 3.3195 | mV | tt slow=1, sigma of 30 samples | 3.3195 | 3.3195 | met |
-| Mismatch, no trim, slow mode: offset sigma of coarse interpolated threshold 2 (-400 mV) | at most 8 | 3.7448 | mV | tt slow=1, sigma of 30 samples | 3.7448 | 3.7448 | met |
-| Mismatch, no trim, slow mode: offset sigma of coarse interpolated threshold 4 (0 mV) | at most 8 | 3.5964 | mV | tt slow=1, sigma of 30 samples | 3.5964 | 3.5964 | met |
-| Mismatch, no trim, slow mode: offset sigma of coarse interpolated threshold 6 (+400 mV) | at most 8 | 2.7769 | mV | tt slow=1, sigma of 30 samples | 2.7769 | 2.7769 | met |
-| Typical, fast mode: energy a conversion, the fast power row at 100 MS/s | at most 25 | 24.869 | pJ | tt | 24.869 | 24.869 | met on the schematic |
-| Typical, slow mode: energy a conversion, the slow power row at 25 MS/s | at most 32 | 24.389 | pJ | tt | 24.389 | 24.389 | met on the schematic |
-| DAC bit 5 from 0 to 1 raises the differential top plate by 800 mV within 5 % | at least 760, at most 840 | 793.7 | mV | ff | 793.7 | 804.5 | met on the schematic |
-| DAC bit 4 from 0 to 1 raises the differential top plate by 400 mV within 5 % | at least 380, at most 420 | 397.27 | mV | ff | 397.27 | 402.69 | met on the schematic |
-| DAC bit 3 from 0 to 1 raises the differential top plate by 200 mV within 5 % | at least 190, at most 210 | 198.46 | mV | ff | 198.46 | 201.09 | met on the schematic |
-| DAC bit 2 from 0 to 1 raises the differential top plate by 100 mV within 5 % | at least 95, at most 105 | 99.299 | mV | ff | 99.299 | 100.52 | met on the schematic |
-| DAC bit 1 from 0 to 1 raises the differential top plate by 50 mV within 5 % | at least 47.5, at most 52.5 | 50.31 | mV | ss | 49.742 | 50.31 | met on the schematic |
-| DAC bit 0 from 0 to 1 raises the differential top plate by 25 mV within 5 % | at least 23.75, at most 26.25 | 25.2 | mV | ss | 24.938 | 25.2 | met on the schematic |
-| Array gain within +1.3 % and -1.6 % of the typical 0.9656 | at least 0.9501, at most 0.9782 | 0.97119 |  | ss | 0.95838 | 0.97119 | met on the schematic |
-| MSB step settles to 0.1 LSB within 0.5 ns | at most 0.5 | 0.56811 | ns | ss | 0.27419 | 0.56811 | missed on the schematic |
+| Mismatch, no trim, slow mode: offset sigma of fine threshold 1 | at most 5 | 3.6858 | mV | tt slow=1, sigma of 30 samples | 3.6858 | 3.6858 | met |
+| Mismatch, no trim, slow mode: offset sigma of fine threshold 2 (interpolated) | at most 5 | 2.6586 | mV | tt slow=1, sigma of 30 samples | 2.6586 | 2.6586 | met |
+| Mismatch, no trim, slow mode: offset sigma of fine threshold 3 | at most 5 | 3.1818 | mV | tt slow=1, sigma of 30 samples | 3.1818 | 3.1818 | met |
+| Mismatch, no trim, slow mode: offset sigma of fine threshold 4 (interpolated) | at most 5 | 3.3923 | mV | tt slow=1, sigma of 30 samples | 3.3923 | 3.3923 | met |
+| Mismatch, no trim, slow mode: offset sigma of fine threshold 5 | at most 5 | 2.7363 | mV | tt slow=1, sigma of 30 samples | 2.7363 | 2.7363 | met |
+| Mismatch, no trim, slow mode: offset sigma of fine threshold 6 (interpolated) | at most 5 | 3.3312 | mV | tt slow=1, sigma of 30 samples | 3.3312 | 3.3312 | met |
+| Mismatch, no trim, slow mode: offset sigma of fine threshold 7 | at most 5 | 3.4131 | mV | tt slow=1, sigma of 30 samples | 3.4131 | 3.4131 | met |
+| Mismatch, no trim, slow mode: offset sigma of coarse interpolated threshold 2 (-400 mV) | at most 8 | 3.3415 | mV | tt slow=1, sigma of 30 samples | 3.3415 | 3.3415 | met |
+| Mismatch, no trim, slow mode: offset sigma of coarse interpolated threshold 4 (0 mV) | at most 8 | 4.3874 | mV | tt slow=1, sigma of 30 samples | 4.3874 | 4.3874 | met |
+| Mismatch, no trim, slow mode: offset sigma of coarse interpolated threshold 6 (+400 mV) | at most 8 | 4.1439 | mV | tt slow=1, sigma of 30 samples | 4.1439 | 4.1439 | met |
+| Typical, fast mode: energy a conversion, the fast power row at 100 MS/s | at most 25 | 24.594 | pJ | tt | 24.594 | 24.594 | met on the schematic |
+| Typical, slow mode: energy a conversion, the slow power row at 25 MS/s | at most 32 | 24.831 | pJ | tt | 24.831 | 24.831 | met on the schematic |
+| DAC bit 5 from 0 to 1 raises the differential top plate by 800 mV within 5 % | at least 760, at most 840 | 792.29 | mV | ff | 792.29 | 803.74 | met on the schematic |
+| DAC bit 4 from 0 to 1 raises the differential top plate by 400 mV within 5 % | at least 380, at most 420 | 396.61 | mV | ff | 396.61 | 402.31 | met on the schematic |
+| DAC bit 3 from 0 to 1 raises the differential top plate by 200 mV within 5 % | at least 190, at most 210 | 198.08 | mV | ff | 198.08 | 200.92 | met on the schematic |
+| DAC bit 2 from 0 to 1 raises the differential top plate by 100 mV within 5 % | at least 95, at most 105 | 99.068 | mV | ff | 99.068 | 100.4 | met on the schematic |
+| DAC bit 1 from 0 to 1 raises the differential top plate by 50 mV within 5 % | at least 47.5, at most 52.5 | 49.617 | mV | ff | 49.617 | 50.237 | met on the schematic |
+| DAC bit 0 from 0 to 1 raises the differential top plate by 25 mV within 5 % | at least 23.75, at most 26.25 | 25.16 | mV | ss | 24.871 | 25.16 | met on the schematic |
+| Array gain within +1.3 % and -1.6 % of the typical 0.9656 | at least 0.9501, at most 0.9782 | 0.95662 |  | ff | 0.95662 | 0.97024 | met on the schematic |
+| MSB step settles to 0.1 LSB within 0.5 ns | at most 0.5 | 0.40892 | ns | ss | 0.27178 | 0.40892 | met on the schematic |
 | The latch output holds through reset and moves only on a new decision | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| The fine code settles to 0.1 LSB before the fine comparator clock edge | at least 0 | 0.2405 | ns | ss | 0.2405 | 0.72961 | met on the schematic |
-| Bank without mismatch, ss, 1.62 V, -40 C: largest threshold offset of the fourteen thresholds | at most 1 | 2.4688 | mV | ss exact=1 | 2.4688 | 2.4688 | missed |
-| Over-range input, 0.3 V and 1.5 V a side: largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sampler device | at most 1.98 | 2.0603 | V | ff | 1.7641 | 2.0603 | missed on the schematic |
-| Over-range input: held differential sample within half an LSB of the input at either extreme | at most 12.5 | 6.3877 | mV | ss | 1.8882 | 6.3877 | met on the schematic |
+| The fine code settles to 0.1 LSB before the fine comparator clock edge | at least 0 | 0.31439 | ns | ss | 0.31439 | 0.74338 | met on the schematic |
+| Bank without mismatch, ss, 1.62 V, -40 C: largest threshold offset of the fourteen thresholds | at most 1 | 0.84375 | mV | ss exact=1 | 0.84375 | 0.84375 | met |
+| Over-range input, 0.3 V and 1.5 V a side: largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sampler device | at most 1.98 | 2.0603 | V | ff | 1.7712 | 2.0603 | missed on the schematic |
+| Over-range input: held differential sample within half an LSB of the input at either extreme | at most 12.5 | 6.0125 | mV | ss | 1.9265 | 6.0125 | met on the schematic |
 
-The drawn bank alone (`signoff/bank.toml`, DRC and LVS clean, area 9,315 um2, 1,072 fF of
-wiring):
+The drawn bank alone (`signoff/bank.toml`, DRC and LVS clean, area 9,315 um2, 1,166 fF of
+wiring), at its twelve corners:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fast mode: slowest decision after the preamplifier clock edge, every threshold at 2 mV overdrive | at most 1.5 |  | ns |  |  |  | not measured |
+| Fast mode: slowest decision after the preamplifier clock edge, every threshold at 2 mV overdrive | at most 1.5 | 1.4034 | ns | ss_lowrc | 0.77015 | 1.4034 | met |
 
 ## Getting started
 
