@@ -270,9 +270,10 @@ Where the drawn bank loses its time
    NMOS and PMOS 2 um wide gave 1.85 ns, set-reset devices twice as wide as well 1.73 ns, the PMOS
    3 um wide 1.68 ns, and a low-threshold input pair 1.63 ns with two cases deciding wrongly.
    Halving the latch tail to 8 um, which would save energy, cost 0.14 ns, and the 12 um tail
-   that the energy row needed cost 0.01 to 0.09 ns. The drawn bank now takes 1.32 to 1.99 ns at ss
+   that the energy row needed cost 0.01 to 0.09 ns. The drawn bank then took 1.32 to 1.99 ns at ss
    and -40 C and 1.31 to 1.89 ns at 85 C, and at both temperatures the falling case of fine 1,
-   which has 0.7 mV of overdrive left after its systematic offset, does not decide.
+   which had 0.7 mV of overdrive left after its systematic offset, did not decide. The entries
+   below describe the changes that brought it under 1.5 ns.
 
 Set-reset latch waiting for the losing node
    In the PMOS-input latch both rn and rp rise together before they part, and at ss and -40 C
@@ -364,12 +365,14 @@ Systematic offsets of the extracted bank
    minimum-width metal 2, which couples less where it passes under the other line, the drops to
    the lower line stop short of the upper one, and vdda shields lie between the lines over the
    interpolating latches and the dummies. The coupling between neighbouring preamplifiers fell to
-   0.38 to 0.46 fF. The largest offset is now 2.5 mV at ss, 1.62 V, -40 C (fine 7, in the CI
-   run), against 5.9 mV before, and 2.4 mV at tt (fine 1, before the latch tail was narrowed)
-   against 8.0 mV. The latches of one variant read about 1 mV above those of the other at ss.
-   Evening out, in the extracted netlist, the 0.06 fF between xn and xp, or every coupling from a
-   latch's two inputs to its own nodes, moved the offsets by 0.3 mV at most, so the cause of that
-   difference is not found yet.
+   0.38 to 0.46 fF. The largest offset was then 2.5 mV at ss, 1.62 V, -40 C (fine 7, CI on
+   74b7fbe), against 5.9 mV before, and 2.4 mV at tt (fine 1, before the latch tail was
+   narrowed) against 8.0 mV. The latches of one variant read about 1 mV above those of the other
+   at ss. Evening out, in the extracted netlist, the 0.06 fF between xn and xp, or every coupling
+   from a latch's two inputs to its own nodes, moved the offsets by 0.3 mV at most. Part of that
+   difference was the timing bias of the offset search described above, and with the faster
+   latch, the trimmed dummies and the faster preamplifier the largest offset at ss is 0.84 mV
+   (coarse 3, CI on 4154f3b).
 
 Converter rows lost with the extracted bank
    The first CI run with the extracted bank in the converter benches missed three rows that the
