@@ -369,10 +369,9 @@ Systematic offsets of the extracted bank
    74b7fbe), against 5.9 mV before, and 2.4 mV at tt (fine 1, before the latch tail was
    narrowed) against 8.0 mV. The latches of one variant read about 1 mV above those of the other
    at ss. Evening out, in the extracted netlist, the 0.06 fF between xn and xp, or every coupling
-   from a latch's two inputs to its own nodes, moved the offsets by 0.3 mV at most. Part of that
-   difference was the timing bias of the offset search described above, and with the faster
-   latch, the trimmed dummies and the faster preamplifier the largest offset at ss is 0.84 mV
-   (coarse 3, CI on 4154f3b).
+   from a latch's two inputs to its own nodes, moved the offsets by 0.3 mV at most, and that
+   difference was not traced further. With the faster latch, the trimmed dummies and the faster
+   preamplifier the largest offset at ss is 0.84 mV (coarse 3, CI on 4154f3b).
 
 Converter rows lost with the extracted bank
    The first CI run with the extracted bank in the converter benches missed three rows that the
