@@ -15,8 +15,8 @@ XMtail top clkb vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd
 * Short channels lower the threshold (about 1 V at ss, -40 C), so the latch
 * starts while the preamplifier outputs are still well above its input pair's
 * saturation limit. W*L = 1.4 um2 keeps the pair's offset near 7 mV.
-XMin_p xn inp top vdda sky130_fd_pr__pfet_01v8 w={win} l=0.2
-XMin_n xp inn top vdda sky130_fd_pr__pfet_01v8 w={win} l=0.2
+XMin_p xn inp top vdda sky130_fd_pr__pfet_01v8 w={win} l=0.2 ad={0.29*win} as={0.29*win} pd={2*win+0.58} ps={2*win+0.58}
+XMin_n xp inn top vdda sky130_fd_pr__pfet_01v8 w={win} l=0.2 ad={0.29*win} as={0.29*win} pd={2*win+0.58} ps={2*win+0.58}
 
 * cross-coupled pair, small NMOS so the PMOS side can lift rp and rn
 * The PMOS are low threshold (l=0.35 is the kit minimum) because at ss, -40 C a

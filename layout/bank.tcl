@@ -114,8 +114,8 @@ proc latch {v} {
     load latch_$v
     lassign {-6.6 -8.6 -7.6} ya yb x3
     set c1 -11.8
-    lassign {-12.35 -12.85 -13.35 -13.85} hv hm hq hk
-    lassign {-17.2 -17.66 -18.12 -18.58 -19.04} t1 t2 t3 t4 t5
+    lassign {-12.35 -13.35 -13.85} hv hq hk
+    lassign {-17.2 -17.66 -18.12} t1 t2 t3
     lassign {-22.5 -23.0 -23.55} b1 b2 b3
     lassign {-27.1 -27.6 -24.1 -24.6} k1 k2 k3 k4
     set bottom -29.1
@@ -134,7 +134,7 @@ proc latch {v} {
     # The dummies' narrower units keep the lower edge, so their sources are tapped on the
     # lower bar only and the rail contacts follow the lower ring edge.
     set key [expr {$v eq "d" ? "lat_in_d" : "lat_in"}]
-    set ytop [expr {[lindex $::size($key) 0] - 1.75}]
+    set ytop [expr {[lindex $::size($key) 0] - [lindex $::size(lat_in) 0]}]
     set bars [expr {$v eq "d" ? [list $yt] : [list $ys $yt]}]
     foreach {n x f} {0 -4.24 0  1 -2.12 0  2 0 1  3 2.12 1} {set q($n) [dev XL${v}in$n p $key $x -3.41 $f viasrc 0 viadrn 0]}
     foreach n {0 1 2 3} {
