@@ -181,7 +181,10 @@ Testbench faults met on the way
    its second measurement failed. ``bank_offset`` lost its search state to ``destroy all`` and
    could not pass a vector element to ``alterparam``. ``bank_delay`` would have left ``dec0`` at 1
    after the coarse set, so the first fine case would not have toggled. A clearing cycle at -1 V
-   now precedes each set.
+   now precedes each set. The first of these cycles came before the top plates had tracked, so
+   it cleared nothing, and with the driven set-reset latch an edited netlist started with dec0
+   high and lost its first rising case. Tracking now starts at time zero. The 28 figures of
+   every ``bank_delay`` run at the fourteen corners of both configurations are unchanged.
 
 Offset testbench started from a balanced set-reset latch
    At tt the exact threshold search gave every threshold about -1.4 mV, and the ends down to

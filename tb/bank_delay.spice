@@ -25,8 +25,10 @@ Vt2 thr2 0 PWL(0.00n 0.2000 59.45n 0.2000 59.50n -0.0750)
 Vt3 thr3 0 PWL(0.00n 0.6000 59.45n 0.6000 59.50n -0.0250)
 
 * top plates, tracked while the bank is in reset
+* Tracking starts at time zero, so the first clock already sees the -1 V input and clears
+* every dec whatever state the operating point left the latches in.
 * Cwire is the top-plate wire estimate.
-Vtrack track 0 PULSE(0 1 3.2n 50p 50p 1.25n 4n)
+Vtrack track 0 PULSE(1 0 0.5n 50p 50p 2.65n 4n)
 Bdrive_p0 drive_p0 0 V={0.9 + (v(vin) - v(thr0))/2}
 Bdrive_n0 drive_n0 0 V={0.9 - (v(vin) - v(thr0))/2}
 Rsource_p0 drive_p0 switch_p0 25
