@@ -162,10 +162,9 @@ the logic bench and the logic flow, which are not built yet.
        and the extracted bank and the new benches add to that.
      - Device bypass in the converter benches (19% less CPU on the ramp at tt with the same 128
        codes), faults aimed at short benches, and ``minutes`` set for a machine twice as slow. The
-       clean-clone CI run on commit 4154f3b took 30.7 minutes of wall time and about 207
-       CPU-minutes, its longest run the slow ramp at ss (26.1 minutes), just over the 30-minute
-       aim, because the ramps with the driven set-reset latch cost about twice the CPU per time
-       point.
+       clean-clone CI run on commit 818ea19 took 27.7 minutes of wall time and about 187
+       CPU-minutes, its longest run the slow ramp at ss (23.4 minutes). The ramps with the driven
+       set-reset latch cost about twice the CPU per time point of the run before.
      - CPU minutes of each bench and the wall time of ``.ci/run`` in the verification notes.
    * - C4
      - moderate

@@ -8,10 +8,10 @@ of its rows. The converter benches include the top level, the bank and the logic
 CPU time
 --------
 
-The table gives the minutes of each bench's runs in ``.ci/run`` on a clean clone of commit 4154f3b,
+The table gives the minutes of each bench's runs in ``.ci/run`` on a clean clone of commit 818ea19,
 on the 8-core machine, taken from the times of each run folder's files (each run is one ngspice
 process on one thread, so this is close to its CPU time, lengthened by the load of the other
-runs). The whole of ``.ci/run`` took 1,842 s (30.7 minutes) of wall time and about 207
+runs). The whole of ``.ci/run`` took 1,660 s (27.7 minutes) of wall time and about 187
 CPU-minutes. The converter ended SIGNOFF OPEN and the drawn bank SIGNOFF PASS.
 
 .. list-table::
@@ -24,13 +24,13 @@ CPU-minutes. The converter ended SIGNOFF OPEN and the drawn bank SIGNOFF PASS.
      - Time-out a run (minutes; signoff's default where none is set)
    * - ``ramp_slow``
      - 3 (tt, ss, ff)
-     - 76.6
-     - 26.1 (ss)
+     - 68.6
+     - 23.4 (ss)
      - 120
    * - ``ramp_fast``
      - 4 (tt, ss, ff, and tt at 125 MS/s)
-     - 58.0
-     - 16.8 (ss)
+     - 47.3
+     - 13.1 (ss)
      - 90
    * - ``bank_offset``
      - 61 (30 samples in each mode, one exact search at ss)
@@ -39,28 +39,28 @@ CPU-minutes. The converter ended SIGNOFF OPEN and the drawn bank SIGNOFF PASS.
      - default
    * - ``bank_delay`` (``bank.toml``)
      - 12
-     - 9.8
+     - 8.9
      - 0.8
      - default
    * - ``sampler_sfdr``
      - 3
-     - 4.6
+     - 4.5
      - 1.5
      - default
    * - ``bank_delay`` (``freqdual.toml``)
      - 2 (ss at -40 and 85 C)
-     - 1.6
+     - 1.5
      - 0.8
      - default
    * - ``cdac_step``
      - 3
-     - 0.7
-     - 0.2
+     - 0.8
+     - 0.3
      - default
    * - ``sampler_stress``
      - 3
      - 0.4
-     - 0.1
+     - 0.2
      - default
    * - ``latch_hold``
      - 3
@@ -68,15 +68,16 @@ CPU-minutes. The converter ended SIGNOFF OPEN and the drawn bank SIGNOFF PASS.
      - under 0.1
      - default
 
-The run before, on commit 74b7fbe, took 20.5 minutes and about 147 CPU-minutes. The converter
+Earlier runs on this machine: 74b7fbe, before the latch and preamplifier changes, took 20.5
+minutes and about 147 CPU-minutes, and 4154f3b, with them, 30.7 minutes and 207 CPU-minutes. The converter
 ramps now cost about twice the CPU of that run per simulated time point: a ramp at tt writes
-about the same 26,000 time points as before, and took 17 minutes against 8 minutes in a run on
+about the same 26,000 time points as before, and took 13 to 17 minutes against 8 minutes in a run on
 the machine with the older bank. The increase came with the driven set-reset latch (16.8 minutes
 for the first ramp with it), whose keepers and small inverters add four devices to each latch,
 and its cause was not traced further. A first CI run on commit 0bc588e (33.5 minutes) failed on the own
 goal for slow-mode energy, which is now on the pending list. The ramps run with KLU, device
 bypass and a 100 ps step ceiling, which a coarser ceiling cannot replace (see the failure
-notes). The two planted faults took 154 s together, most of it the layout fault's rebuilt and
+notes). The two planted faults took 147 s together, most of it the layout fault's rebuilt and
 extracted bank and its exact offset search at ss. The time-outs leave room for a machine twice
 as slow. The bank's DRC, LVS and extraction take about 15 s.
 
@@ -195,7 +196,7 @@ No crossing failed a block that works at the locked corners.
 The bank's decision time at 2 mV overdrive was first run on the schematic at all twelve corners
 of ``signoff/bank.toml``: 0.66 ns at ff with high passives to 1.26 ns at ss with low passives. The
 table below is from ``signoff run signoff/bank.toml`` in ``.ci/run`` on a clean clone of commit
-4154f3b, on the extracted bank with the driven set-reset latch, the trimmed dummies and the
+818ea19, on the extracted bank with the driven set-reset latch, the trimmed dummies and the
 preamplifier's 8 um by 0.45 um input pair. Every one of the 28 cases decides at every corner.
 Before these changes (CI on 74b7fbe) the extracted bank took up to 2.00 ns, and 24 to 28 cases
 decided, the missing ones at the end latches.

@@ -54,8 +54,8 @@ the following conversion. `valid` rises with the first word after reset and stay
 ## Results
 
 The tables are `spec/table.md` of `signoff run signoff/freqdual.toml` and `signoff run
-signoff/bank.toml` in `.ci/run` on a clean clone of commit 4154f3b, copied as printed. The
-converter ended SIGNOFF OPEN and the drawn bank SIGNOFF PASS, and `.ci/run` passed in 1,842 s. The comparator bank in every converter bench is the
+signoff/bank.toml` in `.ci/run` on a clean clone of commit 818ea19, copied as printed. The
+converter ended SIGNOFF OPEN and the drawn bank SIGNOFF PASS, and `.ci/run` passed in 1,660 s. The comparator bank in every converter bench is the
 extracted layout (capacitance only). The other blocks are schematics with estimated wire loads,
 and no figure comes from the model, which is not built yet. Status words are signoff's own. Rows
 that read "not measured" or "missed" are on the pending list.
