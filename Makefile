@@ -8,19 +8,27 @@ CROSSINGS_OUT ?= build/crossings
 
 export TMPDIR ?= /tmp
 
-.PHONY: all ramp ramp-slow crossings test check pending clean
+.PHONY: all deps ramp ramp-slow crossings test check pending clean
 
-all: netlist
+all: netlist layout
+
+# Python packages that the tools and tests import
+deps: build/python-deps.stamp
+
+build/python-deps.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 include mk/logic.mk
 include mk/layout.mk
 
 # converter on the ramp at typical, every code printed
-ramp: netlist
+ramp: deps netlist layout
 	$(SIGNOFF) sim signoff/freqdual.toml ramp_fast --corner tt --at fsample=100e6
 	$(PYTHON) tools/ramp_figures.py $(RAMP_RUN)/ramp.raw --codes
 
-ramp-slow: netlist
+ramp-slow: deps netlist layout
 	$(SIGNOFF) sim signoff/freqdual.toml ramp_slow --corner tt
 	$(PYTHON) tools/ramp_figures.py build/signoff/freqdual.sim.ramp_slow/spec/ramp_slow/tt/ramp.raw --codes
 
@@ -31,7 +39,7 @@ crossings:
 	cat $(CROSSINGS_OUT)/spec/table.md; \
 	exit $$status
 
-test: netlist
+test: deps netlist
 	$(PYTHON) -m pytest -q tests
 
 # build, tests, then every configuration in signoff/

@@ -19,10 +19,11 @@ XMin3n late track vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2
 XMin3p late track vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCdelay late vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
-* boost capacitor, 460 fF
-* The switch sees Vgs near 0.87 vdda. A larger capacitor buys little drive and costs energy,
-* because the charge it hands to the gate node is drawn again from vdda every cycle.
-XCboost boost_top boost_bot sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* boost capacitor, 560 fF
+* The switch sees Vgs near 0.85 vdda. The capacitor also charges the gate line along the
+* arrays, and at 460 fF the held sample at 1.5 V input missed by 14 mV at ss. A larger one
+* costs energy, because the charge it hands to the gate node is drawn again from vdda every cycle.
+XCboost boost_top boost_bot sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6
 
 * recharge during hold
 * the PMOS bodies sit on boost_top, the highest node, and share one n-well
@@ -60,6 +61,11 @@ XMfollow pgate gate boost_bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 XMin vin gate boost_bot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * switches, one per top plate, under 200 Ohm at ss
+* Each switch sits at the foot of its array and the boost circuit at the end of the row, so
+* the gate and input lines run about 185 um along the arrays. The gate line is on metal 3 at
+* 1.1 um spacing (0.079 fF/um), the input line on metal 2 at the routing pitch (0.161 fF/um).
+Cwire_gate gate vss 15f
+Cwire_vin vin vss 30f
 XMsw0 top0 gate vin vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMsw1 top1 gate vin vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMsw2 top2 gate vin vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -75,28 +75,28 @@ Cwire_n3 top_n3 vss 15f
 Xbank top_p0 top_p1 top_p2 top_p3 top_n0 top_n1 top_n2 top_n3 clk slow
 + dec6 dec5 dec4 dec3 dec2 dec1 dec0 vdda vss bank
 
-* hold latch inputs as load
+* hold latch inputs and dec wires as load
 XMload_p0 load0 dec0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMload_n0 load0 dec0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-Cwire_dec0 dec0 vss 3f
+Cwire_dec0 dec0 vss 14.1f
 XMload_p1 load1 dec1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMload_n1 load1 dec1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-Cwire_dec1 dec1 vss 3f
+Cwire_dec1 dec1 vss 12.1f
 XMload_p2 load2 dec2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMload_n2 load2 dec2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-Cwire_dec2 dec2 vss 3f
+Cwire_dec2 dec2 vss 10.1f
 XMload_p3 load3 dec3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMload_n3 load3 dec3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-Cwire_dec3 dec3 vss 3f
+Cwire_dec3 dec3 vss 5.6f
 XMload_p4 load4 dec4 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMload_n4 load4 dec4 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-Cwire_dec4 dec4 vss 3f
+Cwire_dec4 dec4 vss 5.6f
 XMload_p5 load5 dec5 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMload_n5 load5 dec5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-Cwire_dec5 dec5 vss 3f
+Cwire_dec5 dec5 vss 8.7f
 XMload_p6 load6 dec6 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMload_n6 load6 dec6 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-Cwire_dec6 dec6 vss 3f
+Cwire_dec6 dec6 vss 10.7f
 
 .save v(clk) v(dec0) v(dec1) v(dec2) v(dec3) v(dec4) v(dec5) v(dec6)
 .tran 20p 121n

@@ -68,6 +68,15 @@ XMload_n5 load5 dec5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.
 XMload_p6 load6 dec6 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMload_n6 load6 dec6 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
+* dec wires to the logic column, from the floorplan
+Cwire_dec0 dec0 vss 14.1f
+Cwire_dec1 dec1 vss 12.1f
+Cwire_dec2 dec2 vss 10.1f
+Cwire_dec3 dec3 vss 5.6f
+Cwire_dec4 dec4 vss 5.6f
+Cwire_dec5 dec5 vss 8.7f
+Cwire_dec6 dec6 vss 10.7f
+
 * The set-reset latches have a balanced operating point with q = qb near
 * vdd/2, which the operating point finds, and each first decision then starts
 * from it. Start every latch at 0 as in a running converter.

@@ -27,6 +27,8 @@ Rinn inn_source vinn 25
 * one track phase, sampling edge near 2.6 ns
 Vsample sample_source 0 PULSE(0 {vdd} 0.5n {edge} {edge} 2n 1u)
 Rsample sample_source sample 50
+* sample wire from the logic to both samplers, from the floorplan
+Cwire_sample sample vss 27.5f
 
 * samplers
 Xsampler_p vinp top_p0 top_p1 top_p2 top_p3 sample vdda vss sampler
@@ -58,6 +60,19 @@ Rn3 n3s n3 50
 Rn2 n2s n2 50
 Rn1 n1s n1 50
 Rn0 n0s n0 50
+* code wires of the longest runs in the floorplan (dacn0 13.8 fF, dacp3 13.7 fF)
+Cwire_p5 p5 vss 13.8f
+Cwire_p4 p4 vss 13.8f
+Cwire_p3 p3 vss 13.8f
+Cwire_p2 p2 vss 13.8f
+Cwire_p1 p1 vss 13.8f
+Cwire_p0 p0 vss 13.8f
+Cwire_n5 n5 vss 13.8f
+Cwire_n4 n4 vss 13.8f
+Cwire_n3 n3 vss 13.8f
+Cwire_n2 n2 vss 13.8f
+Cwire_n1 n1 vss 13.8f
+Cwire_n0 n0 vss 13.8f
 Xdac_p0 top_p0 p5 p4 p3 p2 p1 p0 vrefp vrefn vdda vss cdac
 Xdac_n0 top_n0 n5 n4 n3 n2 n1 n0 vrefp vrefn vdda vss cdac
 

@@ -32,6 +32,8 @@ Rinn inn_source vinn 25
 * sample clock, track for the first 2 ns of every 10 ns
 Vsample sample_source 0 PULSE(0 {vdd} 0 100p 100p 1.9n 10n)
 Rsample sample_source sample 50
+* sample wire from the logic to both samplers, from the floorplan
+Cwire_sample sample vss 27.5f
 
 * samplers
 Xsampler_p vinp top_p0 top_p1 top_p2 top_p3 sample vdda vss sampler

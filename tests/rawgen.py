@@ -40,12 +40,14 @@ def edge(time, at, rise, low=0.0, high=1.8, width=50e-12):
 
 
 def converter_record(codes_of=None, conversions=132, period=10e-9, step=20e-12, vdd=1.8,
-                     swap_inputs=False, reverse_bits=False, input_of=None, settle_tau=None):
+                     swap_inputs=False, reverse_bits=False, input_of=None, settle_tau=None,
+                     settle_start=None):
     """A converter that samples at 2 ns into each conversion and shows the word 10.3 ns later.
 
     codes_of maps the ideal code of each sample to the word put out; input_of maps a sampling
     instant to the differential input (default: the 128-sample ramp that starts at the third).
-    settle_tau gives, for conversion n and DAC i, the time constant of the fine code step.
+    settle_tau gives, for conversion n and DAC i, the time constant of the fine code step, and
+    settle_start the time into the conversion at which that step begins (default 6.5 ns).
     """
     time = np.arange(0.0, conversions * period + step / 2, step)
     phase = np.mod(time, period)
@@ -85,12 +87,17 @@ def converter_record(codes_of=None, conversions=132, period=10e-9, step=20e-12, 
     vectors["i(vdda)"] = np.full_like(time, -1e-3)
     vectors["i(vddd)"] = np.full_like(time, -0.5e-3)
     vectors["i(vrefp)"] = np.full_like(time, -0.2e-3)
+    # vdda straps: samplers 0.1 mA, DAC drivers 0.3 mA, bank 0.6 mA, flowing into the blocks
+    vectors["i(@r.xdut.rsupply_sampler[i])"] = np.full_like(time, 0.1e-3)
+    vectors["i(@r.xdut.rsupply_dac[i])"] = np.full_like(time, 0.3e-3)
+    vectors["i(@r.xdut.rsupply_bank[i])"] = np.full_like(time, 0.6e-3)
 
-    # top plates: a 100 mV fine step at 6.5 ns settling with its own time constant
+    # top plates: a 100 mV fine step settling with its own time constant
     conversion = np.floor(time / period).astype(int)
     for dac in range(4):
         tau = np.array([settle_tau(n, dac) if settle_tau else 0.1e-9 for n in range(conversions)])
-        since = phase - 6.5e-9
+        begin = np.array([settle_start(n, dac) if settle_start else 6.5e-9 for n in range(conversions)])
+        since = phase - begin[conversion]
         step_wave = np.where(since > 0, 0.1 * (1 - np.exp(-np.maximum(since, 0) / tau[conversion])), 0.0)
         vectors[f"v(xdut.top_p{dac})"] = 0.9 + step_wave / 2
         vectors[f"v(xdut.top_n{dac})"] = 0.9 - step_wave / 2
