@@ -28,6 +28,19 @@ MSB settling at ss after the input buffers
    missed at ss and 85 C (0.516 ns). Bit 2 keeps its regular devices, because scaling it like
    the others gave no faster settling (0.424 ns).
 
+Driver energy with the wires in place
+   With the floorplan's wire loads the converter took 25.9 pJ a conversion at tt over the first
+   22 conversions of the ramp, 1.4 pJ more than without them (a shortened ``ramp_fast`` deck).
+   The arrays' vdda share was 4.9 pJ, and most of it was the gate charge of the last stage.
+   Toggling every bit of one array once took 472 fC from vdda and 605 fC from vrefp (a scratch
+   deck with the array alone and its top plate on 20 pF). The last PMOS sat in a well on vdda,
+   0.49 V above their sources. In a well of their own on vrefp they settle the MSB step in
+   0.38 ns at ss at 75 % of the width, and at 70 % with the first stages at 70 % too they take
+   383 and 584 fC, 10 % less energy, and settle in 0.392 ns at ss (``cdac_step``). At 60 % the
+   MSB step took 0.507 ns. Separate first stages for the two last devices, each swinging only
+   between a reference and a rail, took 20 % less from vdda but lost it to shoot-through in the
+   new first stage between vrefp and vss, and were not kept.
+
 Bottom plates not settled at the sampling edge
    The same weak drivers left a -14.7 mV differential offset on the held sample at ss, and the
    sampler SFDR at ss was 72.3 dB. The driver fix above removed it (-0.07 mV, 76.7 dB).
@@ -105,6 +118,16 @@ Energy of the mended sampler
    smaller or earlier keeper let the bottom plate dip to -0.22 V at ss. After the cut, SFDR is
    71.3, 71.7 and 69.2 dB, the hold error 1.89, 6.39 and 2.92 mV and the stress 1.890, 1.764 and
    2.060 V at tt, ss and ff (``sampler_sfdr`` and ``sampler_stress``, schematic).
+
+Gate line along the arrays
+   In the floorplan each switch sits at the foot of its array and the boost circuit at the end
+   of the row, so the boosted gate drives about 185 um of line. With it estimated at 30 fF on
+   metal 2 the held sample at 1.5 V input missed by 36 mV at ss (``sampler_stress``), because
+   the boost PMOS charges the line more slowly and the boost ratio falls. The line now runs on
+   metal 3 at 1.1 um spacing (15 fF), and the boost capacitor grew from 460 to 560 fF. The held
+   sample then misses by 10.5 mV at ss, against 6.0 mV before and 14.1 mV with the 15 fF line
+   and the old capacitor. A 700 fF capacitor with the 30 fF line still gave 16.5 mV. The
+   largest device voltage at ff rose from 2.060 to 2.086 V, which stays on the pending list.
 
 Trials that did not work
    A short start pulse to ground stalled the boost PMOS gate near 1.3 V, tying that gate to the
