@@ -34,9 +34,9 @@ XMbuf0bp buffered0 inverted0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 
 * bottom-plate drivers
 * Two inverters per bit, the second between vrefp and vrefn, so a bit of 1 leaves its
-* plate on vrefp. The first stage is about a sixth of the second.
+* plate on vrefp. The first stage is about a fifth of the second.
 * The last PMOS sit in an n-well of their own on vrefp. Without the 0.49 V of back bias that
-* a well on vdda gave them they are 30 % narrower for the same settling, and the gate charge
+* a well on vdda gave them they are 35 % narrower for the same settling, and the gate charge
 * of the last stage is most of what the DAC draws from vdda.
 * The last NMOS is a low-threshold device at three quarters of the scaled width. Its gate drive
 * falls with vdda and its source sits on vrefn, so at ss a regular NMOS let the falling MSB plate
@@ -46,43 +46,43 @@ XMbuf0bp buffered0 inverted0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 * their plates on vrefp against the kick from the top plate, and at scale they recovered later
 * than the MSB plate settled.
 
-* bit 5 driver, 0.39 ns to 0.1 LSB at ss
-XMfirst5n bar5 buffered5 vss vss sky130_fd_pr__nfet_01v8 w=3.15 l=0.15 ad=0.913 as=0.913 pd=6.88 ps=6.88
-XMfirst5p bar5 buffered5 vdda vdda sky130_fd_pr__pfet_01v8 w=10.15 l=0.15 ad=2.943 as=2.943 pd=20.88 ps=20.88
+* bit 5 driver, 0.40 ns to 0.1 LSB at ss
+XMfirst5n bar5 buffered5 vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+XMfirst5p bar5 buffered5 vdda vdda sky130_fd_pr__pfet_01v8 w=8.7 l=0.15 ad=2.523 as=2.523 pd=17.98 ps=17.98
 XMlast5n plate5 bar5 vrefn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMlast5p plate5 bar5 vrefp vrefp sky130_fd_pr__pfet_01v8 w=44.8 l=0.15 ad=12.992 as=12.992 pd=90.18 ps=90.18
+XMlast5p plate5 bar5 vrefp vrefp sky130_fd_pr__pfet_01v8 w=41.6 l=0.15 ad=12.064 as=12.064 pd=83.78 ps=83.78
 
 * bit 4 driver, half of bit 5
-XMfirst4n bar4 buffered4 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.507 as=0.507 pd=4.08 ps=4.08
-XMfirst4p bar4 buffered4 vdda vdda sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMfirst4n bar4 buffered4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMfirst4p bar4 buffered4 vdda vdda sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
 XMlast4n plate4 bar4 vrefn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMlast4p plate4 bar4 vrefp vrefp sky130_fd_pr__pfet_01v8 w=25.9 l=0.15 ad=7.511 as=7.511 pd=52.38 ps=52.38
+XMlast4p plate4 bar4 vrefp vrefp sky130_fd_pr__pfet_01v8 w=24.05 l=0.15 ad=6.974 as=6.974 pd=48.68 ps=48.68
 
 * bit 3 driver, quarter of bit 5
-XMfirst3n bar3 buffered3 vss vss sky130_fd_pr__nfet_01v8 w=0.88 l=0.15 ad=0.255 as=0.255 pd=2.34 ps=2.34
-XMfirst3p bar3 buffered3 vdda vdda sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMfirst3n bar3 buffered3 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08
+XMfirst3p bar3 buffered3 vdda vdda sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XMlast3n plate3 bar3 vrefn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMlast3p plate3 bar3 vrefp vrefp sky130_fd_pr__pfet_01v8 w=12.95 l=0.15 ad=3.755 as=3.755 pd=26.48 ps=26.48
+XMlast3p plate3 bar3 vrefp vrefp sky130_fd_pr__pfet_01v8 w=12.03 l=0.15 ad=3.489 as=3.489 pd=24.64 ps=24.64
 
 * bit 2 driver, eighth of bit 5
 * Bit 2 keeps its regular devices. Its 2 um NMOS is within 5 % of the scaled low-threshold one
 * at ss, and scaling bit 2 like bits 4 and 3 gave no faster MSB settling.
 XMfirst2n bar2 buffered2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMfirst2p bar2 buffered2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMfirst2p bar2 buffered2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMlast2n plate2 bar2 vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlast2p plate2 bar2 vrefp vrefp sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMlast2p plate2 bar2 vrefp vrefp sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 
 * bit 1 driver, sixteenth of bit 5
 XMfirst1n bar1 buffered1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMfirst1p bar1 buffered1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMfirst1p bar1 buffered1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMlast1n plate1 bar1 vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08
-XMlast1p plate1 bar1 vrefp vrefp sky130_fd_pr__pfet_01v8 w=3.22 l=0.15 ad=0.934 as=0.934 pd=7.02 ps=7.02
+XMlast1p plate1 bar1 vrefp vrefp sky130_fd_pr__pfet_01v8 w=2.99 l=0.15 ad=0.867 as=0.867 pd=6.56 ps=6.56
 
 * bit 0 driver, thirty-second of bit 5, last NMOS at the kit minimum
 XMfirst0n bar0 buffered0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMfirst0p bar0 buffered0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.59 l=0.15 ad=0.171 as=0.171 pd=1.76 ps=1.76
+XMfirst0p bar0 buffered0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMlast0n plate0 bar0 vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMlast0p plate0 bar0 vrefp vrefp sky130_fd_pr__pfet_01v8 w=1.61 l=0.15 ad=0.467 as=0.467 pd=3.8 ps=3.8
+XMlast0p plate0 bar0 vrefp vrefp sky130_fd_pr__pfet_01v8 w=1.49 l=0.15 ad=0.432 as=0.432 pd=3.56 ps=3.56
 
 * unit capacitors, 2 um by 2 um
 * one instance a unit, so every unit draws its own mismatch

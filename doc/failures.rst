@@ -35,9 +35,9 @@ Driver energy with the wires in place
    Toggling every bit of one array once took 472 fC from vdda and 605 fC from vrefp (a scratch
    deck with the array alone and its top plate on 20 pF). The last PMOS sat in a well on vdda,
    0.49 V above their sources. In a well of their own on vrefp they settle the MSB step in
-   0.38 ns at ss at 75 % of the width, and at 70 % with the first stages at 70 % too they take
-   383 and 584 fC, 10 % less energy, and settle in 0.392 ns at ss (``cdac_step``). At 60 % the
-   MSB step took 0.507 ns. Separate first stages for the two last devices, each swinging only
+   0.38 ns at ss at 75 % of the width, and at 65 % with the first stages at 60 % they take 358
+   and 578 fC, 13 % less energy, and settle in 0.400 ns at ss and 0.378 ns at tt
+   (``cdac_step``). At 60 % the MSB step took 0.507 ns. Separate first stages for the two last devices, each swinging only
    between a reference and a rail, took 20 % less from vdda but lost it to shoot-through in the
    new first stage between vrefp and vss, and were not kept.
 
