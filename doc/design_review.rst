@@ -204,3 +204,50 @@ the logic bench and the logic flow, which are not built yet.
        wide) fails ``bank_systematic_offset`` (fine 2 at 2.4 mV and coarse 2 at 4.3 mV at ss,
        against 0.2 and -0.1 mV without it).
      - The ``[[fault]]`` entries and CI's wall time.
+
+Review of the drawn bank
+------------------------
+
+The converter with its extracted bank was read again as netlists, benches and figure scripts, by
+the same rules. Cases D1, D2 and D4 below are taken into the design. D3 (slow-mode energy) and
+D5 (comparator noise) are open with the slow-mode work and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 30 24
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - No net between the blocks or inside the logic carried a wire load. A conversion makes 36
+       rising transitions on the 48 code nets, so every femtofarad on each costs 0.117 pJ, and
+       the fast power row had 0.41 pJ of room. The code nets were driven by the smallest kit
+       cells, whose delay at ss grows 20 to 48 ps a femtofarad.
+     - A floorplan (README) gives every net between the blocks its length at 0.161 fF/um, and
+       the logic's own nets an estimate from their fanout and the logic's area
+       (``tools/wire_estimate.py``). The code nets leave the logic from cells sized for their
+       wires. The DAC's last PMOS moved into a well on vrefp at 65 % of their width, which pays
+       for most of the wires.
+     - ``power_fast``, ``power_slow`` and ``energy_fast`` at tt with the wires, the ramps at
+       every corner, and the bank rows with the dec wires in ``bank_delay`` and
+       ``bank_offset``. The flow's check of the logic estimate is pending with the logic flow.
+   * - D2
+     - moderate
+     - ``fine_code_margin`` compared the top plate with its own value at the fine edge, so a
+       code still moving there read above zero and the row could not fail.
+     - The settled value is the final value of one exponential fitted to the tail of each
+       window up to the edge, so a residue still decaying at the edge reads as a negative margin.
+     - ``fine_code_margin`` at every corner, and the tests of ``tools/ramp_figures.py`` (a code
+       settled 0.2 ns early reads +0.2 ns, one 1 LSB away at the edge reads below zero).
+   * - D4
+     - moderate
+     - A coarse decision can land as late as the bank's reset, while the hold latches are still
+       open, and then moves the MSBs of every array late.
+     - Measured, not yet mended. A decision at the reset settles the fine code 1.2 ns after the
+       fine edge at ss. The logic and the arrays' settling each take too long for the hold
+       latches to close at a deadline that every 2 mV decision still meets (verification notes).
+     - Own row ``late_decision_margin`` (``late_decision``), pending.

@@ -244,6 +244,62 @@ decided, the missing ones at the end latches.
      - 28
      - 0.58 to 0.78
 
+Late coarse decisions
+---------------------
+
+``late_decision`` drives the seven dec lines of the converter's logic from the bench, with the
+samplers, the eight arrays, the preamplifiers in reset and the wire loads of the floorplan in
+place. dec0 to dec2 sit high and dec4 to dec6 low (an input just above the 0 V coarse threshold),
+and dec3 rises through a kit gate exactly when cmp_clk falls after the coarse comparison, the
+latest a bank decision can land. j then moves from 3 to 4, and bits 5, 4 and 3 of every fine code
+move late. The clock stops after the fine edge, so nothing disturbs the top plates while their
+settled value is read 2 ns later. Times below are in ns from the same start, schematic blocks
+with the logic netlist before the driver change.
+
+.. list-table:: ``late_decision``, a coarse decision at the bank's reset
+   :header-rows: 1
+
+   * - Corner
+     - Reset (cmp_clk falls)
+     - dec3 rises
+     - dacp0_5, dacn0_5
+     - Last DAC settled
+     - Fine edge
+     - Margin
+   * - tt
+     - 32.55
+     - 32.70
+     - 33.32, 33.46
+     - 34.68
+     - 34.55
+     - -0.13
+   * - ss
+     - 32.89
+     - 33.18
+     - 34.23, 34.55
+     - 36.05
+     - 34.83
+     - -1.21
+   * - ff
+     - 32.43
+     - 32.54
+     - 33.00, 33.08
+     - 34.11
+     - 34.43
+     - +0.32
+
+At ss the hold latch takes 0.70 ns from dec3 to its output, the decode another 0.45 to 0.73 ns,
+and the bit-3 code nets move 1.8 ns after dec3, after the fine edge. The arrays then take 0.7 to
+1.0 ns to come within 0.1 LSB, most of it the recovery of the references from eight MSB steps at
+once. With the dual-rail code logic the code nets move 0.83 (P) and 1.07 ns (N) after dec3 at ss
+and the margin is -1.17 ns. Closing the hold latches at a deadline does not mend it at ss either.
+The latest decision that the fine code can still follow would have to land about 2.6 ns before
+the fine edge at ss (the 1.8 ns of logic and the 0.7 to 1.0 ns of settling), near 32.2 ns here,
+while a bank decision at 2 mV lands up to 1.44 ns after the coarse bank clock, near 32.4 ns. Cutting those decisions off costs at
+most 1 LSB each, but at ss it would cut most decisions within about 20 mV of a coarse threshold
+and could leave a code of the ramp missing. The row stays on the pending list until the logic
+path and the arrays' settling are both shorter.
+
 What is not run yet
 -------------------
 
