@@ -413,6 +413,20 @@ Converter rows lost with the extracted bank
 Conversion logic
 ----------------
 
+Code drivers and energy with the wires
+   With the floorplan's wires on the 48 code nets the single-rail logic drew 4.51 pJ a
+   conversion from vddd at tt (``ramp_fast``), against 3.3 pJ without wires. Its code nets came
+   from a21oi_1, o21ai_0, and2_0 and buffers, and each N code was one inverter behind its P code.
+   The logic was rebuilt with both polarities of the selects and of the coarse result, taken
+   from the Q and Q_N outputs of kit registers and latches, and a mux2i or nand cell driving
+   each code net, so that the P and N nets of a bit leave through the same depth. With the
+   logic's own wire estimate (555 fF over 98 nets) it draws 6.26 pJ at tt and the converter
+   25.93 pJ, over the 25 pJ of the power row. At ss the code nets still move up to 0.6 ns
+   before the fine edge in some conversions (conversion 19 of the ramp at ss), so the fitted
+   fine-code margin reads -4.0 ns there, and the P and N nets of a bit part by up to 430 ps at
+   ss in a scratch bench of the logic with the arrays. The ramp at ss still converts within
+   1 LSB with no code missing. Both rows stay on the pending list with these figures.
+
 Low-power cells in the mapped logic
    Yosys mapped latches and gates to the kit's isolation cells, because both mapping steps choose
    from the whole Liberty file. The low-power cells are excluded from mapping.

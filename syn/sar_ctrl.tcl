@@ -20,11 +20,9 @@ abc -liberty $liberty -dont_use *lpflow*
 opt_clean -purge
 
 # drive strength
-# The fine select fans out to about thirty DAC gates and buffers, and sample
-# and cmp_clk leave the block for the samplers and the bank, so their
-# registers are upsized. Without this the fine select lands 1.3 ns after the
-# clock at ss.
-chtype -map ${cell_prefix}dfrtp_1 ${cell_prefix}dfrtp_4 w:fine w:cmp_clk %u %ci1
+# sample leaves the block for both samplers and its wire, so its register is
+# upsized. The fine and coarse selects and the code drivers are kit cells
+# placed in the RTL.
 chtype -map ${cell_prefix}dfstp_1 ${cell_prefix}dfstp_4 w:sample %ci1
 
 # The DAC hierarchy is flattened only after mapping, and no opt_merge runs

@@ -1,6 +1,7 @@
 """Pin order of the sar_ctrl SPICE netlist against the kit's cell subcircuits."""
 
 import json
+import re
 import os
 import subprocess
 import sys
@@ -13,6 +14,7 @@ CASES = ROOT / "tests" / "cases"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 RAILS = {"VPWR": "vddd", "VPB": "vddd", "VGND": "vss", "VNB": "vss"}
+KNOWN_AREA = 35.0336
 
 sys.path.insert(0, str(ROOT / "tools"))
 import yosys_to_spice  # noqa: E402
@@ -118,20 +120,11 @@ def known():
     return json.loads((CASES / "netlist_known.json").read_text())
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    build = tmp_path_factory.mktemp("logic")
-    result = subprocess.run(["make", "-s", "-f", "mk/logic.mk", "netlist", f"LOGIC_BUILD={build}"],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return build
-
-
 # fixture cells
 
 def test_known_cells_follow_kit_order(known):
     text = yosys_to_spice.convert(known, yosys_to_spice.read_cell_pins(KIT_CELLS),
-                                  "netlist_known", "netlist_known.json")
+                                  "netlist_known", "netlist_known.json", KNOWN_AREA)
     expected = (CASES / "netlist_known.spice").read_text()
     assert read_spice(text) == read_spice(expected)
 
@@ -159,7 +152,7 @@ def test_unknown_cell_fails(known, pins):
     netlist["modules"]["netlist_known"]["cells"]["inverter"]["type"] = "sky130_fd_sc_hd__inv_99"
     with pytest.raises(yosys_to_spice.NetlistError, match="inv_99"):
         yosys_to_spice.convert(netlist, yosys_to_spice.read_cell_pins(KIT_CELLS),
-                               "netlist_known", "netlist_known.json")
+                               "netlist_known", "netlist_known.json", KNOWN_AREA)
 
     text = (CASES / "netlist_known.spice").read_text().replace("inv_1", "inv_99")
     with pytest.raises(LookupError, match="inv_99"):
@@ -171,6 +164,7 @@ def test_missing_kit_file_fails(tmp_path):
         yosys_to_spice.read_cell_pins(tmp_path / "missing.spice")
 
     status = yosys_to_spice.main([str(CASES / "netlist_known.json"), "--top", "netlist_known",
+                                  "--stat", str(CASES / "netlist_known_stat.txt"),
                                   "--cells", str(tmp_path / "missing.spice"),
                                   "-o", str(tmp_path / "out.spice")])
     assert status == 1
@@ -182,7 +176,7 @@ def test_open_input_fails(known):
     del netlist["modules"]["netlist_known"]["cells"]["register"]["connections"]["RESET_B"]
     with pytest.raises(yosys_to_spice.NetlistError, match="RESET_B"):
         yosys_to_spice.convert(netlist, yosys_to_spice.read_cell_pins(KIT_CELLS),
-                               "netlist_known", "netlist_known.json")
+                               "netlist_known", "netlist_known.json", KNOWN_AREA)
 
 
 # synthesized sar_ctrl
@@ -207,5 +201,25 @@ def test_sar_ctrl_cell_budget(built):
     _, instances = read_spice((built / "sar_ctrl.spice").read_text())
     types = [cell_type for _, _, cell_type in instances]
     assert len(types) <= 150
-    assert types.count("sky130_fd_sc_hd__dlxtp_1") == 7
+    assert types.count("sky130_fd_sc_hd__dlxbn_2") == 3
     assert types.count("sky130_fd_sc_hd__dlclkp_1") == 1
+
+
+def test_sar_ctrl_code_drivers(built, pins):
+    """Every code net has its own driver, and the P and N nets of a bit have drivers of one
+    kind and size (an inverting mux each, or a NAND and a NOR)."""
+    _, instances = read_spice((built / "sar_ctrl.spice").read_text())
+    drivers = {}
+    for name, nodes, cell_type in instances:
+        for pin, node in zip(pins[cell_type], nodes):
+            if pin in {"Y", "X", "HI", "LO"} and re.fullmatch(r"dac[pn]\d_\d", node):
+                assert node not in drivers, f"{node} has two drivers"
+                drivers[node] = cell_type.removeprefix("sky130_fd_sc_hd__")
+    assert len(drivers) == 48
+    for dac in range(4):
+        for bit in range(6):
+            pair = {drivers[f"dacp{dac}_{bit}"], drivers[f"dacn{dac}_{bit}"]}
+            kinds = {cell.rsplit("_", 1)[0] for cell in pair}
+            sizes = {cell.rsplit("_", 1)[1] for cell in pair}
+            allowed = [{"inv"}, {"conb"}] if bit < 3 else [{"mux2i"}, {"nand2", "nor2"}]
+            assert kinds in allowed and len(sizes) == 1, f"bit {bit} of DAC {dac}: {pair}"

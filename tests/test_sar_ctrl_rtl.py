@@ -52,18 +52,20 @@ def test_mapped_netlist(tmp_path):
     assert figures(output) == (0, WORDS), output
 
 
-# Each edit is a slip the bench must catch: a dropped decode term, the fine
-# MSBs not inverted, the coarse codes leaving with the sampling edge, and the
-# output gate opening before the first finished conversion.
+# Each edit is a slip the bench must catch: a dropped decode term, the N MSBs
+# fed from the P side of the hold latches, the fine MSBs not inverted, the
+# coarse codes leaving before the sampling edge, and the output gate opening
+# before the first finished conversion.
 SLIPS = [
     ("t[5] | t[1] & ~t[3]", "t[5] | t[1]"),
-    ("dacp = {~coarse_result, STEP}", "dacp = {coarse_result, STEP}"),
-    ("always_ff @(negedge clk or negedge rst_n)", "always_ff @(posedge clk or negedge rst_n)"),
+    ("assign result_n = coarse_result_n[bit_index]", "assign result_n = coarse_result[bit_index]"),
+    ("assign result   = coarse_result[bit_index]", "assign result   = coarse_result_n[bit_index]"),
+    (".D       (phase[1] | phase[2])", ".D       (phase[0] | phase[1])"),
     (".GATE (phase[0] & primed)", ".GATE (phase[0])"),
 ]
 
 
-@pytest.mark.parametrize("original, slip", SLIPS, ids=["decode", "polarity", "coarse_edge", "first_word"])
+@pytest.mark.parametrize("original, slip", SLIPS, ids=["decode", "complement", "polarity", "coarse_edge", "first_word"])
 def test_bench_catches_slip(tmp_path, original, slip):
     source = RTL.read_text()
     assert source.count(original) == 1

@@ -51,6 +51,67 @@ mode). `sample` is high for the first clock of each conversion, the comparator c
 the third (coarse) and fifth (fine), and `dout` and `valid` are loaded at the sampling edge of
 the following conversion. `valid` rises with the first word after reset and stays high.
 
+## Floorplan
+
+The macro is planned around the drawn bank, whose inputs, clock and outputs all leave it on one
+track 15 um above its lower edge. Everything else sits below it, so the top plates, dec and
+cmp_clk stay short, and the 48 code nets run in a channel under the arrays. The numbers are
+estimates for the converter benches until the macro is drawn. Coordinates are in um from the
+bank's lower left corner.
+
+```
+ y    51 +---------------------------------------------------------------------+
+         |   comparator bank (drawn), pins on one track at y = 15              |
+      0  +-+----+----+----+----+------+----+----+----+----+-------------------+
+  boost P| |    switches, gate and input lines (channel y -10 to 0)   |boost N |
+    -10  | +----+----+----+----+------+----+----+----+----+          |        |
+         | | N0 | P0 | N1 | P1 |logic | N2 | P2 | N3 | P3 |
+         | |    |    |    |    |column|    |    |    |    |
+    -70  | +----+----+----+----+      +----+----+----+----+
+         |     code channel (y -80 to -70)   |
+   -100  +------------------------+------+----------------+
+         |        reference decoupling, 17 MIM units of 30 um by 30 um          |
+   -195  +---------------------------------------------------------------------+
+```
+
+| Block | x (um) | y (um) | Size (um) | Source of the size |
+|---|---|---|---|---|
+| bank | 0 to 182 | 0 to 51 | 182 x 51 | drawn layout, 9,315 um2 |
+| sampler switches and lines | 4 to 189 | -10 to 0 | 185 x 10 | four switches a side at the arrays' feet |
+| boost circuits P and N | -22 to 4, 189 to 215 | -30 to 0 | 26 x 30 each | 560 fF boost capacitor and its devices |
+| arrays N0 P0 N1 P1 | 4 to 84, 20 each | -70 to -10 | 20 x 60 each | 65 units at a 3 um pitch (18 x 33 um) over the driver row |
+| logic column | 85 to 109 | -100 to -10 | 24 x 90 | cell area at the kit's usual 50 % utilisation |
+| arrays N2 P2 N3 P3 | 109 to 189, 20 each | -70 to -10 | 20 x 60 each | as above |
+| reference decoupling | 0 to 190 | -195 to -100 | 190 x 95 | 20.4 pF of MIM |
+
+Wire capacitance is 0.161 fF/um, the kit's nominal extraction rules for metal 2 on its
+0.46 um routing pitch with neighbours on both sides over field (coupling 0.0742 fF/um to each
+neighbour and 0.0124 fF/um to the substrate, at 0.32 um spacing). The sampler's gate line is on
+metal 3 at 1.1 um spacing, 0.079 fF/um from the same rules. The nets between the blocks carry
+these estimates in `cells/freqdual.spice`, the sampler's lines in `cells/sampler.spice`, and the
+bank benches load dec with the same figures.
+
+| Net | Route | Length (um) | Wire (fF) |
+|---|---|---|---|
+| dacp0, dacn0 (six bits each) | logic column to the driver rows of P0 and N0 | 66, 86 | 10.6, 13.8 |
+| dacp1, dacn1 | to P1 and N1 | 26, 46 | 4.2, 7.4 |
+| dacp2, dacn2 | to P2 and N2 | 45, 25 | 7.2, 4.0 |
+| dacp3, dacn3 | to P3 and N3 | 85, 65 | 13.7, 10.5 |
+| dec0 to dec6 | bank pins down to the logic column | 88, 75, 63, 35, 35, 54, 67 | 14.1, 12.1, 10.1, 5.6, 5.6, 8.7, 10.7 |
+| cmp_clk | logic column up to the bank's clock pin | 35 | 5.6 |
+| sample | logic column to both boost circuits | 171 | 27.5 |
+| slow | macro edge to the bank's mode pin | 67 | 10.8 |
+| clk, rst_n | macro edge to the logic column | 50 | 8 |
+| top plates | array to switch to bank input, 26 to 40 um | within the 8 fF that `cdac` carries | 8 |
+| sampler gate line | boost circuit along the switches | 185 | 15 |
+| sampler input line | boost circuit along the switches | 185 | 30 |
+
+The nets inside the logic carry the estimate that `tools/wire_estimate.py` gives from their
+fanout and the logic's cell area, written into the logic netlist by `tools/yosys_to_spice.py`.
+Each block takes vdda through its own strap of about 0.5 ohm, which is also how the benches
+split the energy by block. The reference lines are wide straps beside 20 pF of decoupling, and
+are not given a wire load.
+
 ## Results
 
 The tables are `spec/table.md` of `signoff run signoff/freqdual.toml` and `signoff run
