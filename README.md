@@ -60,18 +60,19 @@ estimates for the converter benches until the macro is drawn. Coordinates are in
 bank's lower left corner.
 
 ```
- y    51 +---------------------------------------------------------------------+
-         |   comparator bank (drawn), pins on one track at y = 15              |
-      0  +-+----+----+----+----+------+----+----+----+----+-------------------+
-  boost P| |    switches, gate and input lines (channel y -10 to 0)   |boost N |
-    -10  | +----+----+----+----+------+----+----+----+----+          |        |
-         | | N0 | P0 | N1 | P1 |logic | N2 | P2 | N3 | P3 |
-         | |    |    |    |    |column|    |    |    |    |
-    -70  | +----+----+----+----+      +----+----+----+----+
-         |     code channel (y -80 to -70)   |
-   -100  +------------------------+------+----------------+
-         |        reference decoupling, 17 MIM units of 30 um by 30 um          |
-   -195  +---------------------------------------------------------------------+
+   y (um)      x:  -22   4                    85    109                   189  215
+     51                  +------------------------------------------+
+                         |  comparator bank (drawn), pins at y = 15 |
+      0         +--------+---------------------------------------------+--------+
+                | boost P|  switches, gate and input lines            | boost N|
+    -10         |        +----+----+----+----+-------+----+----+----+----+      |
+    -30         +--------+ N0 | P0 | N1 | P1 | logic | N2 | P2 | N3 | P3 +------+
+                         |    |    |    |    | column|    |    |    |    |
+    -70                  +----+----+----+----+       +----+----+----+----+
+                         |   code channel    |       |   code channel    |
+   -100                  +-------------------+-------+-------------------+
+                         |  reference decoupling, 17 MIM units of 30 um  |
+   -195                  +-----------------------------------------------+
 ```
 
 | Block | x (um) | y (um) | Size (um) | Source of the size |
