@@ -196,10 +196,12 @@ No crossing failed a block that works at the locked corners.
 The bank's decision time at 2 mV overdrive was first run on the schematic at all twelve corners
 of ``signoff/bank.toml``: 0.66 ns at ff with high passives to 1.26 ns at ss with low passives. The
 table below is from ``signoff run signoff/bank.toml`` in ``.ci/run`` on a clean clone of commit
-818ea19, on the extracted bank with the driven set-reset latch, the trimmed dummies and the
-preamplifier's 8 um by 0.45 um input pair. Every one of the 28 cases decides at every corner.
-Before these changes (CI on 74b7fbe) the extracted bank took up to 2.00 ns, and 24 to 28 cases
-decided, the missing ones at the end latches.
+ba940a6, on the extracted bank with the driven set-reset latch, the trimmed dummies and the
+preamplifier's 8 um by 0.45 um input pair, each dec loaded by its floorplan wire (5.6 to
+14.1 fF) and a logic input. Every one of the 28 cases decides at every corner. The dec wires
+cost up to 0.04 ns (1.44 against 1.40 ns at ss with 3 fF). Before the latch and preamplifier
+changes (CI on 74b7fbe) the extracted bank took up to 2.00 ns, and 24 to 28 cases decided, the
+missing ones at the end latches.
 
 .. list-table:: Extracted bank, ``bank_delay`` at 2 mV overdrive
    :header-rows: 1
@@ -209,40 +211,40 @@ decided, the missing ones at the end latches.
      - Fastest and slowest case (ns)
    * - tt
      - 28
-     - 0.73 to 0.96
+     - 0.74 to 0.99
    * - ss (1.62 V, -40 C)
      - 28
-     - 1.03 to 1.40
+     - 1.06 to 1.43
    * - ff (1.98 V, 85 C)
      - 28
-     - 0.58 to 0.78
+     - 0.59 to 0.79
    * - ss_hot (1.62 V, 85 C)
      - 28
-     - 1.01 to 1.27
+     - 1.02 to 1.29
    * - ff_low (1.62 V, 85 C)
      - 28
-     - 0.72 to 0.90
+     - 0.72 to 0.92
    * - ff_cold (1.98 V, -40 C)
      - 28
-     - 0.55 to 0.77
+     - 0.56 to 0.79
    * - sf_cold (1.62 V, -40 C)
      - 28
-     - 0.87 to 1.11
+     - 0.90 to 1.15
    * - sf_hot (1.62 V, 85 C)
      - 28
-     - 0.85 to 1.04
+     - 0.87 to 1.06
    * - fs_cold (1.62 V, -40 C)
      - 28
-     - 0.85 to 1.23
+     - 0.87 to 1.26
    * - fs_hot (1.62 V, 85 C)
      - 28
-     - 0.85 to 1.12
+     - 0.86 to 1.15
    * - ss_lowrc (1.62 V, -40 C)
      - 28
-     - 1.03 to 1.40
+     - 1.07 to 1.44
    * - ff_highrc (1.98 V, 85 C)
      - 28
-     - 0.58 to 0.78
+     - 0.59 to 0.79
 
 Late coarse decisions
 ---------------------
