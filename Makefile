@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RAMP_RUN := build/signoff/freqdual.sim.ramp_fast/spec/ramp_fast/tt
+RAMP_RUN := build/signoff/freqdual.sim.ramp_fast/spec/ramp_fast/tt_fsample_100000000.0
 CROSSINGS_OUT ?= build/crossings
 
 export TMPDIR ?= /tmp
