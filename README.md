@@ -116,20 +116,34 @@ are not given a wire load.
 ## Results
 
 The tables are `spec/table.md` of `signoff run signoff/freqdual.toml` and `signoff run
-signoff/bank.toml` in `.ci/run` on a clean clone of commit 818ea19, copied as printed. The
-converter ended SIGNOFF OPEN and the drawn bank SIGNOFF PASS, and `.ci/run` passed in 1,660 s. The comparator bank in every converter bench is the
-extracted layout (capacitance only). The other blocks are schematics with estimated wire loads,
-and no figure comes from the model, which is not built yet. Status words are signoff's own. Rows
-that read "not measured" or "missed" are on the pending list.
+signoff/bank.toml` in `.ci/run` on a clean clone of commit ba940a6, copied as printed. The
+converter ended SIGNOFF OPEN and the drawn bank SIGNOFF PASS. The comparator bank in every
+converter bench is the extracted layout (capacitance only). The other blocks are schematics with
+the wire loads of the floorplan, and no figure comes from the model, which is not built yet.
+Status words are signoff's own. Rows that read "not measured" or "missed" are on the pending list.
 
-In fast mode the converter uses 24.59 pJ a conversion at tt (15.5 pJ from vdda, 3.3 pJ from the
-logic supply, 5.8 pJ of reference charge), and 24.83 pJ in slow mode. With the schematic bank and
-the first sampler it used 21.6 pJ. Most of the difference is the extracted bank's wiring, which
-every comparison charges. Slow mode lowers the power about fourfold because it converts four times
-less often, but a conversion costs 0.24 pJ more than in fast mode. A dynamic preamplifier
-discharges its outputs in every comparison whatever its tail current, the latches, logic, sampler
-and references spend the same charge in either mode, and the idle tail half's gate is still
-clocked in slow mode. The own goal that slow mode costs less stands on the pending list.
+In fast mode the converter uses 25.93 pJ a conversion at tt with the wires of the floorplan in
+place, 2.593 mW, over the 2.5 mW of the power row, which stands on the pending list. Before the
+wires it used 24.59 pJ. By block, from the supply straps in `ramp_fast` at tt:
+
+| Block | Fast mode (pJ) | Slow mode (pJ) |
+|---|---|---|
+| comparator bank (vdda) | 9.46 | 9.72 |
+| logic (vddd) | 6.26 | 6.26 |
+| reference charge (vdd times the vrefp current) | 5.26 | 5.27 |
+| DAC drivers (vdda) | 3.95 | 3.95 |
+| samplers (vdda) | 0.99 | 1.00 |
+| whole converter | 25.93 | 26.20 |
+
+The wires added about 1.4 pJ, mostly on the 48 code nets and inside the logic. Moving the DAC's
+last PMOS into a well on vrefp, 35 % narrower, took 0.9 pJ off the drivers and 0.3 pJ off the
+reference charge. The logic, which now drives each code net from a sized cell with both
+polarities at the same depth, costs 1.75 pJ more than the single-rail logic did with the same
+wires. The bank spends 4.7 pJ a comparison, 55 % of it in the latches, whatever the mode. Slow
+mode lowers the power about fourfold because it converts four times less often, but a conversion
+costs about as much as in fast mode, because a dynamic preamplifier discharges its outputs in
+every comparison whatever its tail current and the idle tail half's gate is still clocked. The
+own goal that slow mode costs less stands on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -141,7 +155,7 @@ clocked in slow mode. The own goal that slow mode costs less stands on the pendi
 | Transistors, fast mode, every corner: codes missing on the ramp | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | Transistors, slow mode, every corner: largest code error on a 128-sample full-scale ramp | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | Transistors, slow mode, every corner: codes missing on the ramp | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Extracted bank, fast mode: slowest decision after the preamplifier clock edge, every threshold at 2 mV overdrive | at most 1.5 | 1.396 | ns | ss temp=-40 vdd=1.62 | 1.266 | 1.396 | met |
+| Extracted bank, fast mode: slowest decision after the preamplifier clock edge, every threshold at 2 mV overdrive | at most 1.5 | 1.4297 | ns | ss temp=-40 vdd=1.62 | 1.2944 | 1.4297 | met |
 | Mismatch, no trim: offset sigma of fine threshold 1 | at most 5 | 3.7501 | mV | tt, sigma of 30 samples | 3.7501 | 3.7501 | met |
 | Mismatch, no trim: offset sigma of fine threshold 2 (interpolated) | at most 5 | 2.9047 | mV | tt, sigma of 30 samples | 2.9047 | 2.9047 | met |
 | Mismatch, no trim: offset sigma of fine threshold 3 | at most 5 | 3.188 | mV | tt, sigma of 30 samples | 3.188 | 3.188 | met |
@@ -152,9 +166,9 @@ clocked in slow mode. The own goal that slow mode costs less stands on the pendi
 | Mismatch, no trim: offset sigma of coarse interpolated threshold 2 (-400 mV) | at most 8 | 3.3678 | mV | tt, sigma of 30 samples | 3.3678 | 3.3678 | met |
 | Mismatch, no trim: offset sigma of coarse interpolated threshold 4 (0 mV) | at most 8 | 3.7393 | mV | tt, sigma of 30 samples | 3.7393 | 3.7393 | met |
 | Mismatch, no trim: offset sigma of coarse interpolated threshold 6 (+400 mV) | at most 8 | 3.6762 | mV | tt, sigma of 30 samples | 3.6762 | 3.6762 | met |
-| Transistors, every corner: SFDR of the sampler loaded by its DACs, full scale, near Nyquist | at least 50 | 69.12 | dB | ff | 69.12 | 71.94 | met on the schematic |
-| Typical, fast mode at 100 MS/s: total power with logic and reference charge | at most 2.5 | 2.4594 | mW | tt | 2.4594 | 2.4594 | met on the schematic |
-| Typical, slow mode at 25 MS/s: total power with logic and reference charge | at most 0.8 | 0.62077 | mW | tt | 0.62077 | 0.62077 | met on the schematic |
+| Transistors, every corner: SFDR of the sampler loaded by its DACs, full scale, near Nyquist | at least 50 | 67.98 | dB | ff | 67.98 | 70.39 | met on the schematic |
+| Typical, fast mode at 100 MS/s: total power with logic and reference charge | at most 2.5 | 2.5927 | mW | tt | 2.5927 | 2.5927 | missed on the schematic |
+| Typical, slow mode at 25 MS/s: total power with logic and reference charge | at most 0.8 | 0.65494 | mW | tt | 0.65494 | 0.65494 | met on the schematic |
 | Model, fast mode, every corner and mismatch sample: SNDR near Nyquist | at least 34 |  | dB |  |  |  | not measured |
 | Model against the transistor ramp, fast mode, typical: rms code difference | at most 0.3 |  | LSB |  |  |  | not measured |
 | Self-checking logic bench around the converter model: failed checks | at most 0 |  | checks |  |  |  | not measured |
@@ -165,9 +179,9 @@ clocked in slow mode. The own goal that slow mode costs less stands on the pendi
 | Transistors, fast mode at 125 MS/s, typical: largest code error on the ramp | at most 1 | 1 | LSB | tt fsample=125000000.0 | 1 | 1 | met on the schematic (stretch) |
 | Transistors, fast mode at 125 MS/s, typical: codes missing on the ramp | at most 0 | 0 | codes | tt fsample=125000000.0 | 0 | 0 | met on the schematic (stretch) |
 | Model, fast mode, every corner and mismatch sample: SNDR near Nyquist | at least 36 |  | dB |  |  |  | not measured (stretch) |
-| Mismatch, no trim, slow mode: offset sigma of fine threshold 1 | at most 5 | 3.6858 | mV | tt slow=1, sigma of 30 samples | 3.6858 | 3.6858 | met |
+| Mismatch, no trim, slow mode: offset sigma of fine threshold 1 | at most 5 | 3.6767 | mV | tt slow=1, sigma of 30 samples | 3.6767 | 3.6767 | met |
 | Mismatch, no trim, slow mode: offset sigma of fine threshold 2 (interpolated) | at most 5 | 2.6586 | mV | tt slow=1, sigma of 30 samples | 2.6586 | 2.6586 | met |
-| Mismatch, no trim, slow mode: offset sigma of fine threshold 3 | at most 5 | 3.1818 | mV | tt slow=1, sigma of 30 samples | 3.1818 | 3.1818 | met |
+| Mismatch, no trim, slow mode: offset sigma of fine threshold 3 | at most 5 | 3.1861 | mV | tt slow=1, sigma of 30 samples | 3.1861 | 3.1861 | met |
 | Mismatch, no trim, slow mode: offset sigma of fine threshold 4 (interpolated) | at most 5 | 3.3923 | mV | tt slow=1, sigma of 30 samples | 3.3923 | 3.3923 | met |
 | Mismatch, no trim, slow mode: offset sigma of fine threshold 5 | at most 5 | 2.7363 | mV | tt slow=1, sigma of 30 samples | 2.7363 | 2.7363 | met |
 | Mismatch, no trim, slow mode: offset sigma of fine threshold 6 (interpolated) | at most 5 | 3.3312 | mV | tt slow=1, sigma of 30 samples | 3.3312 | 3.3312 | met |
@@ -175,28 +189,29 @@ clocked in slow mode. The own goal that slow mode costs less stands on the pendi
 | Mismatch, no trim, slow mode: offset sigma of coarse interpolated threshold 2 (-400 mV) | at most 8 | 3.3415 | mV | tt slow=1, sigma of 30 samples | 3.3415 | 3.3415 | met |
 | Mismatch, no trim, slow mode: offset sigma of coarse interpolated threshold 4 (0 mV) | at most 8 | 4.3874 | mV | tt slow=1, sigma of 30 samples | 4.3874 | 4.3874 | met |
 | Mismatch, no trim, slow mode: offset sigma of coarse interpolated threshold 6 (+400 mV) | at most 8 | 4.1439 | mV | tt slow=1, sigma of 30 samples | 4.1439 | 4.1439 | met |
-| Typical, fast mode: energy a conversion, the fast power row at 100 MS/s | at most 25 | 24.594 | pJ | tt | 24.594 | 24.594 | met on the schematic |
-| Typical, slow mode: energy a conversion, the slow power row at 25 MS/s | at most 32 | 24.831 | pJ | tt | 24.831 | 24.831 | met on the schematic |
+| Typical, fast mode: energy a conversion, the fast power row at 100 MS/s | at most 25 | 25.926 | pJ | tt | 25.926 | 25.926 | missed on the schematic |
+| Typical, slow mode: energy a conversion, the slow power row at 25 MS/s | at most 32 | 26.198 | pJ | tt | 26.198 | 26.198 | met on the schematic |
 | DAC bit 5 from 0 to 1 raises the differential top plate by 800 mV within 5 % | at least 760, at most 840 | 792.29 | mV | ff | 792.29 | 803.74 | met on the schematic |
 | DAC bit 4 from 0 to 1 raises the differential top plate by 400 mV within 5 % | at least 380, at most 420 | 396.61 | mV | ff | 396.61 | 402.31 | met on the schematic |
-| DAC bit 3 from 0 to 1 raises the differential top plate by 200 mV within 5 % | at least 190, at most 210 | 198.08 | mV | ff | 198.08 | 200.92 | met on the schematic |
-| DAC bit 2 from 0 to 1 raises the differential top plate by 100 mV within 5 % | at least 95, at most 105 | 99.068 | mV | ff | 99.068 | 100.4 | met on the schematic |
-| DAC bit 1 from 0 to 1 raises the differential top plate by 50 mV within 5 % | at least 47.5, at most 52.5 | 49.617 | mV | ff | 49.617 | 50.237 | met on the schematic |
-| DAC bit 0 from 0 to 1 raises the differential top plate by 25 mV within 5 % | at least 23.75, at most 26.25 | 25.16 | mV | ss | 24.871 | 25.16 | met on the schematic |
+| DAC bit 3 from 0 to 1 raises the differential top plate by 200 mV within 5 % | at least 190, at most 210 | 198.08 | mV | ff | 198.08 | 200.91 | met on the schematic |
+| DAC bit 2 from 0 to 1 raises the differential top plate by 100 mV within 5 % | at least 95, at most 105 | 99.069 | mV | ff | 99.069 | 100.4 | met on the schematic |
+| DAC bit 1 from 0 to 1 raises the differential top plate by 50 mV within 5 % | at least 47.5, at most 52.5 | 49.617 | mV | ff | 49.617 | 50.238 | met on the schematic |
+| DAC bit 0 from 0 to 1 raises the differential top plate by 25 mV within 5 % | at least 23.75, at most 26.25 | 25.161 | mV | ss | 24.872 | 25.161 | met on the schematic |
 | Array gain within +1.3 % and -1.6 % of the typical 0.9656 | at least 0.9501, at most 0.9782 | 0.95662 |  | ff | 0.95662 | 0.97024 | met on the schematic |
-| MSB step settles to 0.1 LSB within 0.5 ns | at most 0.5 | 0.40892 | ns | ss | 0.27178 | 0.40892 | met on the schematic |
+| MSB step settles to 0.1 LSB within 0.5 ns | at most 0.5 | 0.3996 | ns | ss | 0.30068 | 0.3996 | met on the schematic |
 | The latch output holds through reset and moves only on a new decision | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| The fine code settles to 0.1 LSB before the fine comparator clock edge | at least 0 | 0.31439 | ns | ss | 0.31439 | 0.74338 | met on the schematic |
+| The fine code settles to 0.1 LSB before the fine comparator clock edge | at least 0 | -3.6261 | ns | ss | -3.6261 | 0.70242 | missed on the schematic |
+| A coarse decision as late as the bank's reset: the fine code settles to 0.1 LSB before the fine comparator edge | at least 0 | -1.167 | ns | ss | -1.167 | 0.43769 | missed on the schematic |
 | Bank without mismatch, ss, 1.62 V, -40 C: largest threshold offset of the fourteen thresholds | at most 1 | 0.84375 | mV | ss exact=1 | 0.84375 | 0.84375 | met |
-| Over-range input, 0.3 V and 1.5 V a side: largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sampler device | at most 1.98 | 2.0603 | V | ff | 1.7712 | 2.0603 | missed on the schematic |
-| Over-range input: held differential sample within half an LSB of the input at either extreme | at most 12.5 | 6.0125 | mV | ss | 1.9265 | 6.0125 | met on the schematic |
+| Over-range input, 0.3 V and 1.5 V a side: largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sampler device | at most 1.98 | 2.0856 | V | ff | 1.8422 | 2.0856 | missed on the schematic |
+| Over-range input: held differential sample within half an LSB of the input at either extreme | at most 12.5 | 10.956 | mV | ss | 1.9249 | 10.956 | met on the schematic |
 
 The drawn bank alone (`signoff/bank.toml`, DRC and LVS clean, area 9,315 um2, 1,166 fF of
 wiring), at its twelve corners:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fast mode: slowest decision after the preamplifier clock edge, every threshold at 2 mV overdrive | at most 1.5 | 1.4034 | ns | ss_lowrc | 0.77015 | 1.4034 | met |
+| Fast mode: slowest decision after the preamplifier clock edge, every threshold at 2 mV overdrive | at most 1.5 | 1.4368 | ns | ss_lowrc | 0.78766 | 1.4368 | met |
 
 ## Getting started
 
