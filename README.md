@@ -117,7 +117,10 @@ are not given a wire load.
 
 The tables are `spec/table.md` of `signoff run signoff/freqdual.toml` and `signoff run
 signoff/bank.toml` in `.ci/run` on a clean clone of commit ba940a6, copied as printed. The
-converter ended SIGNOFF OPEN and the drawn bank SIGNOFF PASS. The comparator bank in every
+drawn bank ended SIGNOFF PASS. The converter's rows all passed or stood on the pending list, but
+the run ended SIGNOFF FAIL, because the planted DAC fault's patch no longer applied to the DAC
+driver in its vrefp well. The patch was rebased afterwards and read 158.3 mV on `cdac_step2` at
+tt, which the row catches, and the whole of `.ci/run` has not been run again since. The comparator bank in every
 converter bench is the extracted layout (capacitance only). The other blocks are schematics with
 the wire loads of the floorplan, and no figure comes from the model, which is not built yet.
 Status words are signoff's own. Rows that read "not measured" or "missed" are on the pending list.
