@@ -1,4 +1,4 @@
-// Conversion control for freqdual-sar. A self-correcting five-state ring on clk
+// Conversion control for freqdual-sar. A self-correcting sequence on clk
 // (five clocks a conversion) times the track, coarse and fine cycles. Coarse
 // decisions are decoded and flow through three transparent hold latches straight
 // into the fine DAC MSBs, and the finished word is loaded once a conversion, two
@@ -22,45 +22,93 @@ module sar_ctrl (
   output logic       valid
 );
 
-  function automatic logic [2:0] thermometer_to_binary(input logic [6:0] t);
-    return {t[3],
-            t[5] | t[1] & ~t[3],
-            t[6] | t[4] & ~t[5] | t[2] & ~t[3] | t[0] & ~t[1]};
-  endfunction
-
-  logic [4:0] phase;
+  logic [2:0] phase;
+  logic       track_n;
+  logic       restart;
+  logic       busy;
+  logic       coarse_next;
+  logic       compare_next;
+  logic       fine_next;
   logic       compare;
   logic       fine;
   logic       fine_n;
   logic       coarse;
   logic       coarse_n;
   logic       primed;
+  logic       output_enable;
   logic       hold_closed;
   logic [2:0] decision;
   logic [2:0] coarse_result;
   logic [2:0] coarse_result_n;
   logic       capture_clk;
 
-  // phase ring
-  // A ring that loses its token (an uneven reset release) restarts itself,
-  // because phase[0] is set whenever phase[3:0] are all low.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      phase <= 5'b00001;
-    else
-      phase <= {phase[3:0], ~|phase[3:0]};
+  // control registers
+  // At ss, 1.62 V and -40 C a kit register and an OR gate already take most of
+  // the 2 ns clock, so every control register is loaded from register outputs
+  // through one gate placed here, and each select that is an OR of two phases
+  // is formed a clock ahead. phase[0] is held inverted (track_n), because the
+  // kit's set registers take 1.4 ns from clock to output at ss.
+  logic track_d;
+  logic busy_d;
+  logic coarse_next_d;
+  logic compare_next_d;
+  logic primed_d;
+  logic primed_n;
 
-  assign sample = phase[0];
-
-  // comparator clock
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      compare <= 1'b0;
-      primed  <= 1'b0;
+      phase[2:1]   <= 2'b00;
+      track_n      <= 1'b0;
+      busy         <= 1'b0;
+      coarse_next  <= 1'b0;
+      compare_next <= 1'b0;
+      fine_next    <= 1'b0;
+      compare      <= 1'b0;
+      primed       <= 1'b0;
     end else begin
-      compare <= phase[1] | phase[3];
-      primed  <= primed | phase[4];
+      phase[2:1]   <= phase[1:0];
+      track_n      <= track_d;
+      busy         <= busy_d;
+      coarse_next  <= coarse_next_d;
+      compare_next <= compare_next_d;
+      fine_next    <= coarse_next;
+      compare      <= compare_next;
+      primed       <= primed_d;
     end
+
+  // conversion sequence
+  // phase[0] is the track slot and phase[2:1] the two clocks after it. busy
+  // covers the three clocks after the track slot and is formed a clock early
+  // from phase[0] and coarse_next, and a new track slot starts whenever neither
+  // phase[0] nor busy is set. So a conversion takes five clocks, and a sequence
+  // that loses its token (an uneven reset release) restarts itself.
+  sky130_fd_sc_hd__inv_2 phase0_gate (.A (track_n), .Y (phase[0]));
+  sky130_fd_sc_hd__nor2_1 restart_gate (.A (busy), .B (phase[0]), .Y (restart));
+  sky130_fd_sc_hd__nand2b_1 track_gate (.A_N (busy), .B (track_n), .Y (track_d));
+  sky130_fd_sc_hd__nand2b_1 busy_gate (.A_N (coarse_next), .B (track_n), .Y (busy_d));
+
+  // selects a clock ahead
+  // coarse_next is high in the first and second clock after the track slot,
+  // compare_next in the first and third, and fine_next in the second and
+  // third, each ahead of the select that it loads.
+  sky130_fd_sc_hd__nand2b_1 coarse_next_gate (.A_N (phase[1]), .B (track_n), .Y (coarse_next_d));
+  sky130_fd_sc_hd__nand2b_1 compare_next_gate (.A_N (phase[2]), .B (track_n), .Y (compare_next_d));
+
+  // first word and output enable
+  // primed is set during the first conversion, so the output gate first opens
+  // for the word of that conversion.
+  sky130_fd_sc_hd__inv_1 primed_inverter (.A (primed), .Y (primed_n));
+  sky130_fd_sc_hd__nand2b_1 primed_gate (.A_N (fine_next), .B (primed_n), .Y (primed_d));
+  sky130_fd_sc_hd__nor2_1 output_enable_gate (.A (track_n), .B (primed_n), .Y (output_enable));
+
+  // The samplers get their own register with the same input, so the ring and
+  // the output gate do not wait on the sample net.
+  sky130_fd_sc_hd__dfstp_4 sample_register (
+    .CLK   (clk),
+    .D     (restart),
+    .SET_B (rst_n),
+    .Q     (sample)
+  );
 
   // The bank clock goes out through a kit delay cell (0.3 ns at tt, 0.6 ns at
   // ss) so that the coarse codes, which leave half a clock after the sampling
@@ -71,33 +119,68 @@ module sar_ctrl (
   );
 
   // fine select, both polarities
-  // Each polarity comes from its own register and drives half of the code
-  // drivers, so the two carry the same load and leave the clock edge together.
-  sky130_fd_sc_hd__dfrtp_4 fine_register (
+  // One register gives both polarities, each through its own inverter to half
+  // of the code drivers, so the two carry the same load. The kit's set
+  // registers took 1.9 ns from clock to output at ss with this load.
+  logic fine_q;
+  logic fine_q_n;
+
+  sky130_fd_sc_hd__dfrbp_2 fine_register (
     .CLK     (clk),
-    .D       (phase[2] | phase[3]),
+    .D       (fine_next),
     .RESET_B (rst_n),
-    .Q       (fine)
+    .Q       (fine_q),
+    .Q_N     (fine_q_n)
   );
 
-  sky130_fd_sc_hd__dfstp_4 fine_n_register (
-    .CLK   (clk),
-    .D     (~(phase[2] | phase[3])),
-    .SET_B (rst_n),
-    .Q     (fine_n)
-  );
+  sky130_fd_sc_hd__inv_4 fine_driver (.A (fine_q_n), .Y (fine));
+  sky130_fd_sc_hd__inv_4 fine_n_driver (.A (fine_q), .Y (fine_n));
 
   // coarse select
   // Coarse codes leave on the falling edge after the sampling edge, so the
   // bottom plates move half a clock after sample falls and never while the
-  // sampling switch is still on.
-  sky130_fd_sc_hd__dfbbn_2 coarse_register (
-    .CLK_N   (clk),
-    .D       (phase[1] | phase[2]),
-    .RESET_B (rst_n),
-    .SET_B   (1'b1),
-    .Q       (coarse),
-    .Q_N     (coarse_n)
+  // sampling switch is still on. The select is registered on the rising edge
+  // and passed by latches that are open while clk is low, because a register
+  // on the falling edge cannot take it in half a clock at ss. A select that
+  // comes late only delays the codes. Each polarity has its own latch, which
+  // drives the select inputs of all four DACs (about 50 fF with the wires).
+  // The latches have no reset and follow the reset registers while clk is low.
+  logic coarse_next_n;
+
+  sky130_fd_sc_hd__inv_1 coarse_next_inverter (.A (coarse_next), .Y (coarse_next_n));
+  sky130_fd_sc_hd__dlxtn_4 coarse_latch (.D (coarse_next), .GATE_N (clk), .Q (coarse));
+  sky130_fd_sc_hd__dlxtn_4 coarse_n_latch (.D (coarse_next_n), .GATE_N (clk), .Q (coarse_n));
+
+  // thermometer to binary
+  // decision = {t3, t5 | t1 & ~t3, t6 | t4 & ~t5 | t2 & ~t3 | t0 & ~t1} of the
+  // thermometer t = dec, as NAND-NAND of kit cells. The AND-OR cells that
+  // mapping chose took 1.4 ns at ss, and this path carries a late coarse
+  // decision to the fine code as well as the fine decision to the output word.
+  logic one_n;
+  logic three_n;
+  logic five_n;
+  logic six_n;
+  logic one_below_three_n;
+  logic four_below_five_n;
+  logic two_below_three_n;
+  logic zero_below_one_n;
+
+  sky130_fd_sc_hd__inv_1 one_inverter (.A (dec[1]), .Y (one_n));
+  sky130_fd_sc_hd__inv_1 three_inverter (.A (dec[3]), .Y (three_n));
+  sky130_fd_sc_hd__inv_1 five_inverter (.A (dec[5]), .Y (five_n));
+  sky130_fd_sc_hd__inv_1 six_inverter (.A (dec[6]), .Y (six_n));
+
+  assign decision[2] = dec[3];
+
+  sky130_fd_sc_hd__nand2_1 one_below_three (.A (dec[1]), .B (three_n), .Y (one_below_three_n));
+  sky130_fd_sc_hd__nand2_1 result1 (.A (five_n), .B (one_below_three_n), .Y (decision[1]));
+
+  sky130_fd_sc_hd__nand2_1 four_below_five (.A (dec[4]), .B (five_n), .Y (four_below_five_n));
+  sky130_fd_sc_hd__nand2_1 two_below_three (.A (dec[2]), .B (three_n), .Y (two_below_three_n));
+  sky130_fd_sc_hd__nand2_1 zero_below_one (.A (dec[0]), .B (one_n), .Y (zero_below_one_n));
+  sky130_fd_sc_hd__nand4_1 result0 (
+    .A (six_n), .B (four_below_five_n), .C (two_below_three_n), .D (zero_below_one_n),
+    .Y (decision[0])
   );
 
   // coarse hold latches
@@ -107,7 +190,6 @@ module sar_ctrl (
   // first take the previous conversion's fine decisions and then correct,
   // which costs reference charge but no accuracy. The latches hold the decoded
   // result, and their Q_N outputs feed the N side.
-  assign decision    = thermometer_to_binary(dec);
   assign hold_closed = ~coarse | phase[1];
 
   for (genvar index = 0; index < 3; index++) begin : hold_latch
@@ -140,7 +222,7 @@ module sar_ctrl (
   // clocks after the fine decisions and after the hold latches have closed.
   sky130_fd_sc_hd__dlclkp_1 output_gate (
     .CLK  (clk),
-    .GATE (phase[0] & primed),
+    .GATE (output_enable),
     .GCLK (capture_clk)
   );
 

@@ -20,10 +20,8 @@ abc -liberty $liberty -dont_use *lpflow*
 opt_clean -purge
 
 # drive strength
-# sample leaves the block for both samplers and its wire, so its register is
-# upsized. The fine and coarse selects and the code drivers are kit cells
-# placed in the RTL.
-chtype -map ${cell_prefix}dfstp_1 ${cell_prefix}dfstp_4 w:sample %ci1
+# track_n feeds six gates of the control registers, so its register is upsized.
+chtype -map ${cell_prefix}dfrtp_1 ${cell_prefix}dfrtp_2 w:track_n %ci1
 
 # The DAC hierarchy is flattened only after mapping, and no opt_merge runs
 # afterwards, so the four DACs keep separate MSB gates.

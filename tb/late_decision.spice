@@ -1,6 +1,6 @@
 late_decision: coarse decision at the bank's reset against the fine comparator edge
 
-* Solver as in tb/ramp_body.spice (KLU, bypass, 100 ps step ceiling)
+* Solver as in tb/converter_body.spice (KLU, bypass, 100 ps step ceiling)
 .option klu
 .option bypass=1
 .param fsample=100e6

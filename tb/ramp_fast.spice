@@ -2,7 +2,9 @@
 .param fsample=100e6
 .param slow=0
 .param reset_clocks=4
-.include $ROOT/tb/ramp_body.spice
+.param conversions=128
+.include $ROOT/tb/converter_body.spice
+.include $ROOT/tb/ramp_input.spice
 
 .tran 100p {tstop}
 

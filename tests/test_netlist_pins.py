@@ -223,3 +223,18 @@ def test_sar_ctrl_code_drivers(built, pins):
             sizes = {cell.rsplit("_", 1)[1] for cell in pair}
             allowed = [{"inv"}, {"conb"}] if bit < 3 else [{"mux2i"}, {"nand2", "nor2"}]
             assert kinds in allowed and len(sizes) == 1, f"bit {bit} of DAC {dac}: {pair}"
+
+
+def test_kit_cells_simulate_with_their_layout_parasitics(built):
+    # every kit cell in the logic netlist and the benches, and no other, has its
+    # own entry in the sign-off configuration
+    import tomllib
+
+    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\b", (built / "sar_ctrl.spice").read_text()))
+    for deck in (ROOT / "tb").glob("*.spice"):
+        used |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\b", deck.read_text()))
+    config = tomllib.loads((ROOT / "signoff" / "freqdual.toml").read_text())
+    listed = {cell["name"]: cell for cell in config.get("cell", []) if cell["name"].startswith("sky130_fd_sc_hd__")}
+    assert used == set(listed)
+    for cell in listed.values():
+        assert cell.get("parasitics") == "c" and cell.get("schematic") == ""

@@ -57,11 +57,11 @@ def test_mapped_netlist(tmp_path):
 # coarse codes leaving before the sampling edge, and the output gate opening
 # before the first finished conversion.
 SLIPS = [
-    ("t[5] | t[1] & ~t[3]", "t[5] | t[1]"),
+    (".A (five_n), .B (one_below_three_n)", ".A (five_n), .B (one_n)"),
     ("assign result_n = coarse_result_n[bit_index]", "assign result_n = coarse_result[bit_index]"),
     ("assign result   = coarse_result[bit_index]", "assign result   = coarse_result_n[bit_index]"),
-    (".D       (phase[1] | phase[2])", ".D       (phase[0] | phase[1])"),
-    (".GATE (phase[0] & primed)", ".GATE (phase[0])"),
+    (".D (coarse_next), .GATE_N (clk)", ".D (coarse_next_d), .GATE_N (clk)"),
+    (".A (track_n), .B (primed_n), .Y (output_enable)", ".A (track_n), .B (1'b0), .Y (output_enable)"),
 ]
 
 

@@ -1,4 +1,4 @@
-* freqdual-sar converter on a full-scale ramp
+* freqdual-sar converter bench: supplies, clock, reset, mode and loads around the macro
 
 * KLU and a step ceiling of 100 ps run about three times faster than the default solver at a 20 ps
 * ceiling. A 200 or 400 ps ceiling let the comparators decide wrongly up to 14 mV from a threshold
@@ -14,9 +14,9 @@
 .param tconversion={1/fsample}
 * references from the typical array gain (alpha 0.9656), the same at every corner
 .param vref_half=0.41425
-* the third sampling edge after reset starts the ramp, the last word is read 1.5 conversions after its edge
+* the third sampling edge after reset starts the input, the last word is read 1.5 conversions after its edge
 .param first_sample={(reset_clocks + 2*5)*tclock}
-.param tstop={first_sample + 129*tconversion}
+.param tstop={first_sample + (conversions + 1)*tconversion}
 
 .include $ROOT/cells/bank.spice
 .include $ROOT/cells/freqdual.spice
@@ -40,11 +40,6 @@ rreset reset_src rst_n 50
 vslow slow_src 0 {slow*vdd}
 rslow slow_src slow 50
 
-* input ramp, half an LSB a conversion, a quarter LSB from each code edge
-.param ramp_start={-0.79375 - 0.0125*first_sample/tconversion}
-.param ramp_stop={-0.79375 + 0.0125*(tstop - first_sample)/tconversion}
-vinp src_p 0 pwl(0 {0.9 + ramp_start/2} {tstop} {0.9 + ramp_stop/2})
-vinn src_n 0 pwl(0 {0.9 - ramp_start/2} {tstop} {0.9 - ramp_stop/2})
 rinp src_p vinp 25
 rinn src_n vinn 25
 
