@@ -209,8 +209,9 @@ Review of the drawn bank
 ------------------------
 
 The converter with its extracted bank was read again as netlists, benches and figure scripts, by
-the same rules. Cases D1, D2 and D4 below are taken into the design. D3 (slow-mode energy) and
-D5 (comparator noise) are open with the slow-mode work and the model.
+the same rules. Cases D1, D2 and D4 below, and L1 from the logic at ss, are taken into the
+design. D3 (slow-mode energy) and D5 (comparator noise) are open with the slow-mode work and the
+model.
 
 .. list-table::
    :header-rows: 1
@@ -251,3 +252,9 @@ D5 (comparator noise) are open with the slow-mode work and the model.
        fine edge at ss. The logic and the arrays' settling each take too long for the hold
        latches to close at a deadline that every 2 mV decision still meets (verification notes).
      - Own row ``late_decision_margin`` (``late_decision``), pending.
+   * - L1
+     - serious
+     - Plain cells hid two control paths over a clock at ss. Fast mode ran six clocks a
+       conversion.
+     - Cells from their layouts, single-gate control registers, coarse select through latches.
+     - ``logic_sta_*``, ``coarse_edges``, ``ramp_fast`` at ss, -40 and 85 C.

@@ -427,6 +427,26 @@ Code drivers and energy with the wires
    ss in a scratch bench of the logic with the arrays. The ramp at ss still converts within
    1 LSB with no code missing. Both rows stay on the pending list with these figures.
 
+Logic a clock late at ss with the cells' own parasitics
+   The logic netlist took its kit cells from the kit's plain SPICE library, which has no junction
+   areas and none of the cells' internal wiring. With every kit cell extracted from its own
+   layout, fast mode at ss, 1.62 V, -40 C took six clocks a conversion (83.3 MS/s) and the
+   ramp reached only 106 of its 128 samples, with a largest error of 30 LSB and 46 codes missing
+   (``ramp_fast`` at ss), and inputs 2 mV from the coarse thresholds converted up to 26 LSB off
+   (``coarse_edges`` at ss). Two paths were too slow. The coarse-select register on the falling
+   edge took phase[1] | phase[2] through an or2_0 in half a clock (OpenSTA at ss_n40C_1v60, no
+   derate and no wires: -0.707 ns), so the coarse codes left a clock late and the coarse
+   comparison saw the track preset. The restart of the phase ring reached the sampling register
+   through or2_0 and nor3_1 (+0.048 ns in OpenSTA), and with the extracted cells it landed a
+   clock late. Every control register is now loaded from register outputs through one NAND or
+   NOR, each select that is an OR of two phases is formed a clock ahead, the coarse select is
+   passed by two latches open while clk is low, and the coarse decode is NAND-NAND. Three steps
+   did not work on the way. A scan
+   register's input multiplexer as the OR needed 1.07 ns of setup on SCE at ss, -40 C. A reset
+   latch with both outputs (dlrbn_2) behind inverters took 1.1 ns from gate to output and missed
+   the DAC code deadline by 0.08 ns. A delay target for the gate mapping did not change the
+   mapped cells.
+
 Low-power cells in the mapped logic
    Yosys mapped latches and gates to the kit's isolation cells, because both mapping steps choose
    from the whole Liberty file. The low-power cells are excluded from mapping.

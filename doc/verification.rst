@@ -246,6 +246,52 @@ missing ones at the end latches.
      - 28
      - 0.59 to 0.79
 
+Logic timing
+------------
+
+``logic_sta`` times the synthesized netlist (``tools/logic_sta.py``) with OpenSTA at the kit's
+ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 Liberty, an ideal 500 MHz clock with
+100 ps edges, a 5 % late and early derate on cells and nets, the logic's own wire estimate on
+every inner net, and the floorplan's wire plus the receiving gates on every output. The
+constraints are those of the conversion timing:
+
+- rst_n is released three quarters of a clock after a rising edge, as the converter benches do.
+- A bank decision lands 0.9 to 2.4 ns after the clk edge that raises the bank clock, and the
+  output word takes it two clocks later.
+- The DAC codes must be at the arrays 0.5 ns (the DAC's settling limit) before the earliest
+  comparator clock that follows them, which is a clock plus the shortest path from clk to
+  cmp_clk (1.33 ns at ss, -40 C and 0.44 ns at ff, -40 C).
+- sample, cmp_clk, dout and valid must switch within the clock.
+
+The hold latches open on a data signal, so the paths through them (the coarse decisions into
+the fine MSBs and the output word's top bits) are not timed here. ``late_decision`` times the
+first of them on transistors.
+
+.. list-table:: ``logic_sta`` on the present netlist (``signoff sim``, no corners)
+   :header-rows: 1
+
+   * - Liberty
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - ss_n40C_1v60
+     - 0.000 (coarse_n latch, borrowing 0.10 of 0.53 ns); 0.084 for the coarse latch, 0.24 for
+       the DAC codes, 0.32 between registers
+     - 0.718
+   * - ss_100C_1v60
+     - 0.000 (coarse_n latch borrowing)
+     - 0.681
+   * - ff_n40C_1v95
+     - 0.454 (coarse latch to dacp3[5])
+     - 0.233 (dout register to its output)
+   * - ff_100C_1v95
+     - 0.480
+     - 0.243
+
+Before the control registers were rebuilt, the same script gave -0.985 ns of setup at
+ss_n40C_1v60 from phase[1] through an or2_0 into the falling-edge coarse-select register,
+-0.382 ns into the sampling register, and -0.527 ns at ff_n40C_1v95 from the coarse-select
+register to the DAC codes.
+
 Late coarse decisions
 ---------------------
 
@@ -256,7 +302,8 @@ and dec3 rises through a kit gate exactly when cmp_clk falls after the coarse co
 latest a bank decision can land. j then moves from 3 to 4, and bits 5, 4 and 3 of every fine code
 move late. The clock stops after the fine edge, so nothing disturbs the top plates while their
 settled value is read 2 ns later. Times below are in ns from the same start, schematic blocks
-with the logic netlist before the driver change.
+with the logic netlist and its kit cells extracted from their layouts (``late_decision`` in a
+``signoff sim`` run of each corner).
 
 .. list-table:: ``late_decision``, a coarse decision at the bank's reset
    :header-rows: 1
@@ -269,46 +316,47 @@ with the logic netlist before the driver change.
      - Fine edge
      - Margin
    * - tt
-     - 32.55
-     - 32.70
-     - 33.32, 33.46
-     - 34.68
-     - 34.55
-     - -0.13
+     - 32.82
+     - 33.00
+     - 33.63, 33.76
+     - 35.00
+     - 34.77
+     - -0.22
    * - ss
-     - 32.89
-     - 33.18
-     - 34.23, 34.55
-     - 36.05
-     - 34.83
-     - -1.21
+     - 33.37
+     - 33.71
+     - do not move
+     - 
+     - 35.24
+     - not measured
    * - ff
-     - 32.43
-     - 32.54
-     - 33.00, 33.08
-     - 34.11
-     - 34.43
-     - +0.32
+     - 32.62
+     - 32.75
+     - 33.19, 33.27
+     - 34.32
+     - 34.60
+     - +0.28
 
-At ss the hold latch takes 0.70 ns from dec3 to its output, the decode another 0.45 to 0.73 ns,
-and the bit-3 code nets move 1.8 ns after dec3, after the fine edge. The arrays then take 0.7 to
-1.0 ns to come within 0.1 LSB, most of it the recovery of the references from eight MSB steps at
-once. With the dual-rail code logic the code nets move 0.83 (P) and 1.07 ns (N) after dec3 at ss
-and the margin is -1.17 ns. Closing the hold latches at a deadline does not mend it at ss either.
-The latest decision that the fine code can still follow would have to land about 2.6 ns before
-the fine edge at ss (the 1.8 ns of logic and the 0.7 to 1.0 ns of settling), near 32.2 ns here,
-while a bank decision at 2 mV lands up to 1.44 ns after the coarse bank clock, near 32.4 ns. Cutting those decisions off costs at
-most 1 LSB each, but at ss it would cut most decisions within about 20 mV of a coarse threshold
-and could leave a code of the ramp missing. The row stays on the pending list until the logic
-path and the arrays' settling are both shorter.
+At ss the coarse select falls 0.68 ns after the falling clock edge at 33.03 ns and closes the hold
+latches at 34.01 ns, while dec3 rises at 33.71 ns, so the latches do not take the late decision and
+the fine code keeps j = 3. For this input that costs 1 LSB (the fine cycle saturates at 7), but a
+decision that lands while the latches close can be taken by the latch of bit 2, which follows dec3
+directly, and missed by those of bits 1 and 0 behind the decode. At tt the previous logic gives
+-0.29 ns with the same extracted cells and -0.01 ns with the plain ones. The latest decision that
+the fine code can still follow would have to land about 2.6 ns before the fine edge at ss, while a
+bank decision at 2 mV lands up to 1.44 ns after the coarse bank clock. Cutting later decisions off
+costs at most 1 LSB each only if the latches take the thermometer whole, and at ss it would cut
+most decisions within about 20 mV of a coarse threshold. The row stays on the pending list until
+the logic path and the arrays' settling are both shorter.
 
 What is not run yet
 -------------------
 
 The model, the agreement bench, the logic bench and the logic flow are not built, so their rows are
 not measured and stand in ``signoff/pending``. Only the comparator bank is drawn. Every converter
-bench simulates its extracted netlist (capacitance only, no wire resistance), and every other block
-is a schematic with estimated wire loads. Comparator noise has no estimate yet. Two planted
+bench simulates its extracted netlist (capacitance only, no wire resistance), the logic's kit cells
+come from the kit's own layouts with their junction areas and wiring capacitance, and every other
+block is a schematic with estimated wire loads. Comparator noise has no estimate yet. Two planted
 faults are entries, one in the DAC and one in the bank's layout. The preamplifier's gain at 200 mV in slow mode and its input
 capacitance have no bench of their own, and neither has the sampler's switch resistance. The
 sampler's junction reverse bias (about 3.3 V to the substrate at the switch gate node at ff) is not

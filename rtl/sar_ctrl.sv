@@ -24,7 +24,6 @@ module sar_ctrl (
 
   logic [2:0] phase;
   logic       track_n;
-  logic       restart;
   logic       busy;
   logic       coarse_next;
   logic       compare_next;
@@ -83,7 +82,6 @@ module sar_ctrl (
   // phase[0] nor busy is set. So a conversion takes five clocks, and a sequence
   // that loses its token (an uneven reset release) restarts itself.
   sky130_fd_sc_hd__inv_2 phase0_gate (.A (track_n), .Y (phase[0]));
-  sky130_fd_sc_hd__nor2_1 restart_gate (.A (busy), .B (phase[0]), .Y (restart));
   sky130_fd_sc_hd__nand2b_1 track_gate (.A_N (busy), .B (track_n), .Y (track_d));
   sky130_fd_sc_hd__nand2b_1 busy_gate (.A_N (coarse_next), .B (track_n), .Y (busy_d));
 
@@ -101,14 +99,19 @@ module sar_ctrl (
   sky130_fd_sc_hd__nand2b_1 primed_gate (.A_N (fine_next), .B (primed_n), .Y (primed_d));
   sky130_fd_sc_hd__nor2_1 output_enable_gate (.A (track_n), .B (primed_n), .Y (output_enable));
 
-  // The samplers get their own register with the same input, so the ring and
-  // the output gate do not wait on the sample net.
-  sky130_fd_sc_hd__dfstp_4 sample_register (
-    .CLK   (clk),
-    .D     (restart),
-    .SET_B (rst_n),
-    .Q     (sample)
+  // The samplers get their own register, a copy of track_n, and a strong
+  // inverter. A set register would rise 0.24 ns later than it falls at ss,
+  // which the track slot cannot spare.
+  logic sample_n;
+
+  sky130_fd_sc_hd__dfrtp_1 sample_register (
+    .CLK     (clk),
+    .D       (track_d),
+    .RESET_B (rst_n),
+    .Q       (sample_n)
   );
+
+  sky130_fd_sc_hd__inv_4 sample_driver (.A (sample_n), .Y (sample));
 
   // The bank clock goes out through a kit delay cell (0.3 ns at tt, 0.6 ns at
   // ss) so that the coarse codes, which leave half a clock after the sampling
@@ -119,22 +122,24 @@ module sar_ctrl (
   );
 
   // fine select, both polarities
-  // One register gives both polarities, each through its own inverter to half
-  // of the code drivers, so the two carry the same load. The kit's set
-  // registers took 1.9 ns from clock to output at ss with this load.
+  // One reset register gives both polarities through strong inverters, fine_n
+  // one stage and fine two stages behind it, because each net carries about
+  // 110 fF of code-driver inputs and wire and must move early in the track
+  // slot. The kit's set registers took 1.9 ns from clock to output at ss with
+  // this load, and a register's Q_N output 0.3 ns more than its Q.
   logic fine_q;
   logic fine_q_n;
 
-  sky130_fd_sc_hd__dfrbp_2 fine_register (
+  sky130_fd_sc_hd__dfrtp_2 fine_register (
     .CLK     (clk),
     .D       (fine_next),
     .RESET_B (rst_n),
-    .Q       (fine_q),
-    .Q_N     (fine_q_n)
+    .Q       (fine_q)
   );
 
-  sky130_fd_sc_hd__inv_4 fine_driver (.A (fine_q_n), .Y (fine));
-  sky130_fd_sc_hd__inv_4 fine_n_driver (.A (fine_q), .Y (fine_n));
+  sky130_fd_sc_hd__inv_2 fine_inverter (.A (fine_q), .Y (fine_q_n));
+  sky130_fd_sc_hd__inv_8 fine_driver (.A (fine_q_n), .Y (fine));
+  sky130_fd_sc_hd__inv_8 fine_n_driver (.A (fine_q), .Y (fine_n));
 
   // coarse select
   // Coarse codes leave on the falling edge after the sampling edge, so the
@@ -273,8 +278,11 @@ module sar_ctrl_dac #(
 
   // MSBs
   // Outside the fine cycle an MSB holds STEP while coarse is high and the
-  // preset otherwise. A mux follows coarse where the two differ, and a NAND and
-  // a NOR do the job where they are the same bit.
+  // preset otherwise. Where the two differ, NAND-NAND chooses between the fine
+  // result and the coarse select, and a NAND or a NOR does the job where they
+  // are the same bit. Every path from the fine select then passes at most two
+  // simple gates, because the preset must reach the arrays early in the track
+  // slot at ss (a mux took 0.9 ns from its select input).
   for (genvar bit_index = 0; bit_index < 3; bit_index++) begin : msb
     logic result;
     logic result_n;
@@ -290,20 +298,23 @@ module sar_ctrl_dac #(
     // every DAC.
     localparam bit DOUBLE = LONG_WIRES || bit_index == 2;
 
-    if (STEP[bit_index] != PRESET[bit_index] && DOUBLE) begin : mux_double
-      sky130_fd_sc_hd__mux2i_2 p_driver (
-        .A0 (result), .A1 (idle_n), .S (fine_n), .Y (dacp[3 + bit_index])
-      );
-      sky130_fd_sc_hd__mux2i_2 n_driver (
-        .A0 (idle), .A1 (result_n), .S (fine), .Y (dacn[3 + bit_index])
-      );
-    end else if (STEP[bit_index] != PRESET[bit_index]) begin : mux_single
-      sky130_fd_sc_hd__mux2i_1 p_driver (
-        .A0 (result), .A1 (idle_n), .S (fine_n), .Y (dacp[3 + bit_index])
-      );
-      sky130_fd_sc_hd__mux2i_1 n_driver (
-        .A0 (idle), .A1 (result_n), .S (fine), .Y (dacn[3 + bit_index])
-      );
+    if (STEP[bit_index] != PRESET[bit_index]) begin : select
+      logic p_fine;
+      logic p_idle;
+      logic n_fine;
+      logic n_idle;
+
+      sky130_fd_sc_hd__nand2_1 p_fine_gate (.A (fine), .B (result_n), .Y (p_fine));
+      sky130_fd_sc_hd__nand2_1 p_idle_gate (.A (fine_n), .B (idle), .Y (p_idle));
+      sky130_fd_sc_hd__nand2_1 n_fine_gate (.A (fine), .B (result), .Y (n_fine));
+      sky130_fd_sc_hd__nand2_1 n_idle_gate (.A (fine_n), .B (idle_n), .Y (n_idle));
+      if (DOUBLE) begin : double
+        sky130_fd_sc_hd__nand2_2 p_driver (.A (p_fine), .B (p_idle), .Y (dacp[3 + bit_index]));
+        sky130_fd_sc_hd__nand2_2 n_driver (.A (n_fine), .B (n_idle), .Y (dacn[3 + bit_index]));
+      end else begin : single
+        sky130_fd_sc_hd__nand2_1 p_driver (.A (p_fine), .B (p_idle), .Y (dacp[3 + bit_index]));
+        sky130_fd_sc_hd__nand2_1 n_driver (.A (n_fine), .B (n_idle), .Y (dacn[3 + bit_index]));
+      end
     end else if (STEP[bit_index] && DOUBLE) begin : high_double
       sky130_fd_sc_hd__nand2_2 p_driver (
         .A (fine), .B (result), .Y (dacp[3 + bit_index])

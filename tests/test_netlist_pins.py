@@ -207,7 +207,7 @@ def test_sar_ctrl_cell_budget(built):
 
 def test_sar_ctrl_code_drivers(built, pins):
     """Every code net has its own driver, and the P and N nets of a bit have drivers of one
-    kind and size (an inverting mux each, or a NAND and a NOR)."""
+    kind and size (a NAND each, or a NAND and a NOR)."""
     _, instances = read_spice((built / "sar_ctrl.spice").read_text())
     drivers = {}
     for name, nodes, cell_type in instances:
@@ -221,7 +221,7 @@ def test_sar_ctrl_code_drivers(built, pins):
             pair = {drivers[f"dacp{dac}_{bit}"], drivers[f"dacn{dac}_{bit}"]}
             kinds = {cell.rsplit("_", 1)[0] for cell in pair}
             sizes = {cell.rsplit("_", 1)[1] for cell in pair}
-            allowed = [{"inv"}, {"conb"}] if bit < 3 else [{"mux2i"}, {"nand2", "nor2"}]
+            allowed = [{"inv"}, {"conb"}] if bit < 3 else [{"nand2"}, {"nand2", "nor2"}]
             assert kinds in allowed and len(sizes) == 1, f"bit {bit} of DAC {dac}: {pair}"
 
 

@@ -51,6 +51,18 @@ mode). `sample` is high for the first clock of each conversion, the comparator c
 the third (coarse) and fifth (fine), and `dout` and `valid` are loaded at the sampling edge of
 the following conversion. `valid` rises with the first word after reset and stays high.
 
+The logic has one clock of 2 ns in fast mode, and at ss, 1.62 V and -40 C a kit register and one
+gate take most of it. Every control register is therefore loaded from register outputs through a
+single NAND or NOR, with each select that is an OR of two clocks of the conversion formed a clock
+ahead. The coarse select is registered on the rising edge and passed to the DACs by two latches
+that are open while `clk` is low, so the coarse codes leave half a clock after the sampling edge
+without a half-clock setup check. The coarse decisions reach the fine MSBs through three
+transparent hold latches and a NAND-NAND thermometer decode. `rst_n` must be released away from
+a rising edge of `clk` (the benches release it three quarters of a clock after one). The
+converter benches simulate every kit cell of the logic from the kit's own layout, extracted with
+its junction areas and wiring capacitance, and `logic_sta` times the synthesized netlist with
+OpenSTA at the kit's slow and fast Liberty (see the verification notes).
+
 ## Floorplan
 
 The macro is planned around the drawn bank, whose inputs, clock and outputs all leave it on one
@@ -219,8 +231,8 @@ wiring), at its twelve corners:
 ## Getting started
 
 The machine needs the tools of an open-source chip flow on its path (ngspice, Yosys with
-read_slang, Icarus Verilog, Magic, Netgen), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off tool. On a fresh machine with those tools:
+read_slang, OpenSTA, Icarus Verilog, Magic, Netgen, KLayout), the SKY130 kit under `$PDK_ROOT`,
+and `signoff`, the project's sign-off tool. On a fresh machine with those tools:
 
 ```
 make ramp       # the converter on the 128-sample ramp at typical, every code printed
