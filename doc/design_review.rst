@@ -248,9 +248,10 @@ model.
      - moderate
      - A coarse decision can land as late as the bank's reset, while the hold latches are still
        open, and then moves the MSBs of every array late.
-     - Measured, not yet mended. A decision at the reset settles the fine code 1.2 ns after the
-       fine edge at ss. The logic and the arrays' settling each take too long for the hold
-       latches to close at a deadline that every 2 mV decision still meets (verification notes).
+     - Measured, not yet mended. A decision at the reset settles the fine code 0.49 ns after the
+       fine edge at tt, and at ss it lands as the hold latches close and is not taken. The logic
+       and the arrays' settling each take too long for the hold latches to close at a deadline
+       that every 2 mV decision still meets (verification notes).
      - Own row ``late_decision_margin`` (``late_decision``), pending.
    * - L1
      - serious

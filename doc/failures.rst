@@ -429,23 +429,39 @@ Code drivers and energy with the wires
 
 Logic a clock late at ss with the cells' own parasitics
    The logic netlist took its kit cells from the kit's plain SPICE library, which has no junction
-   areas and none of the cells' internal wiring. With every kit cell extracted from its own
-   layout, fast mode at ss, 1.62 V, -40 C took six clocks a conversion (83.3 MS/s) and the
-   ramp reached only 106 of its 128 samples, with a largest error of 30 LSB and 46 codes missing
-   (``ramp_fast`` at ss), and inputs 2 mV from the coarse thresholds converted up to 26 LSB off
-   (``coarse_edges`` at ss). Two paths were too slow. The coarse-select register on the falling
-   edge took phase[1] | phase[2] through an or2_0 in half a clock (OpenSTA at ss_n40C_1v60, no
-   derate and no wires: -0.707 ns), so the coarse codes left a clock late and the coarse
-   comparison saw the track preset. The restart of the phase ring reached the sampling register
-   through or2_0 and nor3_1 (+0.048 ns in OpenSTA), and with the extracted cells it landed a
-   clock late. Every control register is now loaded from register outputs through one NAND or
-   NOR, each select that is an OR of two phases is formed a clock ahead, the coarse select is
-   passed by two latches open while clk is low, and the coarse decode is NAND-NAND. Three steps
-   did not work on the way. A scan
-   register's input multiplexer as the OR needed 1.07 ns of setup on SCE at ss, -40 C. A reset
-   latch with both outputs (dlrbn_2) behind inverters took 1.1 ns from gate to output and missed
-   the DAC code deadline by 0.08 ns. A delay target for the gate mapping did not change the
-   mapped cells.
+   areas and none of the cells' internal wiring. With every kit cell extracted from its own layout,
+   fast mode at ss, 1.62 V, -40 C took six clocks a conversion (83.3 MS/s) and the ramp reached
+   only 106 of its 128 samples, with a largest error of 30 LSB and 46 codes missing (``ramp_fast``
+   at ss), and inputs 2 mV from the coarse thresholds converted up to 26 LSB off (``coarse_edges``
+   at ss, 83.3 MS/s) and up to 24 LSB off at ss and 85 C, where 0.31 V read 24 in place of 44
+   (``signoff sim`` runs of the previous logic with the extracted cells). Two paths were too slow.
+   The coarse-select register on the falling edge took phase[1] | phase[2] through an or2_0 in half
+   a clock (OpenSTA at ss_n40C_1v60, no derate and no wires: -0.707 ns), so the coarse codes left a
+   clock late and the coarse comparison saw the track preset. The restart of the phase ring reached
+   the sampling register through or2_0 and nor3_1 (+0.048 ns in OpenSTA), and with the extracted
+   cells it landed a clock late. Every control register is now loaded from register outputs through
+   one NAND or NOR, each select that is an OR of two phases is formed a clock ahead, the coarse
+   select is passed by two latches open while clk is low, and the coarse decode is NAND-NAND. The
+   ramp then converts within 1 LSB with no code missing at 100 MS/s at ss at -40 and 85 C, and so
+   do the inputs 2 mV from the coarse thresholds (``.ci/run`` on e8ae8c6). Three steps did not work
+   on the way. A scan register's input multiplexer as the OR needed 1.07 ns of setup on SCE at ss,
+   -40 C. A reset latch with both outputs (dlrbn_2) behind inverters took 1.1 ns from gate to
+   output and missed the DAC code deadline by 0.08 ns. A delay target for the gate mapping did not
+   change the mapped cells.
+
+Track preset late at ss with the extracted cells
+   With the control registers rebuilt and the MSB drivers still muxes, the ramp at ss, 1.62 V, -40
+   C converted with errors of 2 LSB and no code missing (``ramp_fast`` at ss, a ``signoff sim``
+   run). The held samples missed the input by up to 10 mV at negative inputs and up to 28 mV on DAC
+   3 at positive ones, against under 0.5 mV at tt, because the DAC codes went back to the preset
+   1.6 to 2.0 ns into the 2 ns track slot and the samplers had about 1 ns left to track out the
+   kick. The MSB drivers that follow both selects were muxes, which took 0.9 ns from their select
+   input, and the fine select's second polarity came from a Q_N output 0.3 ns behind its Q. The
+   MSBs are now NAND-NAND, the fine select comes from one reset register through strong inverters,
+   and the samplers get a reset register and an inverter in place of a set register that rose 0.24
+   ns later than it fell. The track slot at ss grew from 1.75 to 1.88 ns, and the held samples of
+   the ramp at ss now miss the input by 4.8 mV at most, with a largest code error of 1 LSB
+   (``ramp_fast`` at ss in ``.ci/run``).
 
 Low-power cells in the mapped logic
    Yosys mapped latches and gates to the kit's isolation cells, because both mapping steps choose

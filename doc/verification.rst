@@ -8,11 +8,12 @@ of its rows. The converter benches include the top level, the bank and the logic
 CPU time
 --------
 
-The table gives the minutes of each bench's runs in ``.ci/run`` on a clean clone of commit 818ea19,
+The table gives the minutes of each bench's runs in ``.ci/run`` on a clean clone of commit e8ae8c6,
 on the 8-core machine, taken from the times of each run folder's files (each run is one ngspice
 process on one thread, so this is close to its CPU time, lengthened by the load of the other
-runs). The whole of ``.ci/run`` took 1,660 s (27.7 minutes) of wall time and about 187
-CPU-minutes. The converter ended SIGNOFF OPEN and the drawn bank SIGNOFF PASS.
+runs). The whole of ``.ci/run`` took 6,247 s (104 minutes) of wall time and 646 CPU-minutes,
+over the 30 minutes that CI aims at and within the 120 minutes that a landing allows. The
+converter ended SIGNOFF OPEN and the drawn bank SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -24,62 +25,74 @@ CPU-minutes. The converter ended SIGNOFF OPEN and the drawn bank SIGNOFF PASS.
      - Time-out a run (minutes; signoff's default where none is set)
    * - ``ramp_slow``
      - 3 (tt, ss, ff)
-     - 68.6
-     - 23.4 (ss)
+     - 242.8
+     - 82.9 (ff)
      - 120
    * - ``ramp_fast``
-     - 4 (tt, ss, ff, and tt at 125 MS/s)
-     - 47.3
-     - 13.1 (ss)
+     - 5 (tt, ss, ff, ss at 85 C, and tt at 125 MS/s)
+     - 221.4
+     - 51.3 (ff)
      - 90
    * - ``bank_offset``
      - 61 (30 samples in each mode, one exact search at ss)
-     - 55.3
-     - 2.4 (exact search)
+     - 104.8
+     - 5.2 (exact search)
      - default
+   * - ``coarse_edges``
+     - 4 (tt, ss, ff, ss at 85 C)
+     - 26.0
+     - 7.5 (ff)
+     - 30
    * - ``bank_delay`` (``bank.toml``)
      - 12
-     - 8.9
-     - 0.8
+     - 24.8
+     - 2.5
      - default
    * - ``sampler_sfdr``
      - 3
-     - 4.5
-     - 1.5
+     - 15.0
+     - 5.3
+     - default
+   * - planted faults
+     - 4 (``cdac_step`` at three corners, the layout fault's exact search)
+     - 5.9
+     - 4.2
      - default
    * - ``bank_delay`` (``freqdual.toml``)
      - 2 (ss at -40 and 85 C)
-     - 1.5
-     - 0.8
+     - 3.1
+     - 1.6
+     - default
+   * - ``late_decision``
+     - 3
+     - 2.8
+     - 1.0
      - default
    * - ``cdac_step``
      - 3
-     - 0.8
-     - 0.3
+     - 2.0
+     - 0.7
      - default
    * - ``sampler_stress``
      - 3
-     - 0.4
-     - 0.2
+     - 1.3
+     - 0.5
      - default
-   * - ``latch_hold``
-     - 3
-     - under 0.1
+   * - ``logic_sta`` and ``latch_hold``
+     - 1 and 3
+     - under 0.1 each
      - under 0.1
      - default
 
-Earlier runs on this machine: 74b7fbe, before the latch and preamplifier changes, took 20.5
-minutes and about 147 CPU-minutes, and 4154f3b, with them, 30.7 minutes and 207 CPU-minutes. The converter
-ramps now cost about twice the CPU of that run per simulated time point: a ramp at tt writes
-about the same 26,000 time points as before, and took 13 to 17 minutes against 8 minutes in a run on
-the machine with the older bank. The increase came with the driven set-reset latch (16.8 minutes
-for the first ramp with it), whose keepers and small inverters add four devices to each latch,
-and its cause was not traced further. A first CI run on commit 0bc588e (33.5 minutes) failed on the own
-goal for slow-mode energy, which is now on the pending list. The ramps run with KLU, device
-bypass and a 100 ps step ceiling, which a coarser ceiling cannot replace (see the failure
-notes). The two planted faults took 147 s together, most of it the layout fault's rebuilt and
-extracted bank and its exact offset search at ss. The time-outs leave room for a machine twice
-as slow. The bank's DRC, LVS and extraction take about 15 s.
+The converter ramps set the wall time. signoff started the three slow ramps and three of the
+fast ones first and the fast ramp at ss and 85 C only after 56 minutes, so that run ended the
+spec check at 95 minutes. Since the logic's kit cells are simulated from their extracted
+layouts, a fast ramp takes 37 to 51 minutes on this machine and a slow one 79 to 83 (in the run
+on 818ea19 they took 13 and 23 minutes on a faster machine with the plain cells). The ramps run
+with KLU, device bypass and a 100 ps step ceiling, which a coarser ceiling cannot replace (see
+the failure notes). The time-outs leave little room on a machine that is slower than this one:
+the slow ramp at 120 minutes allows about 1.4 times its present time. The bank's DRC, LVS and
+extraction take about 15 s.
 
 Crossed corners
 ---------------
@@ -265,26 +278,27 @@ constraints are those of the conversion timing:
 
 The hold latches open on a data signal, so the paths through them (the coarse decisions into
 the fine MSBs and the output word's top bits) are not timed here. ``late_decision`` times the
-first of them on transistors.
+first of them on transistors. The return of the codes to the preset early in the track slot,
+which the samplers need at ss, is no separate check here either, and the ramps at ss judge it.
 
-.. list-table:: ``logic_sta`` on the present netlist (``signoff sim``, no corners)
+.. list-table:: ``logic_sta`` in ``.ci/run`` on e8ae8c6
    :header-rows: 1
 
    * - Liberty
      - Setup slack (ns)
      - Hold slack (ns)
    * - ss_n40C_1v60
-     - 0.000 (coarse_n latch, borrowing 0.10 of 0.53 ns); 0.084 for the coarse latch, 0.24 for
+     - 0.000 (coarse_n latch, borrowing 0.10 of 0.53 ns); 0.084 for the coarse latch, 0.16 for
        the DAC codes, 0.32 between registers
      - 0.718
    * - ss_100C_1v60
      - 0.000 (coarse_n latch borrowing)
      - 0.681
    * - ff_n40C_1v95
-     - 0.454 (coarse latch to dacp3[5])
+     - 0.416 (coarse latch to dacp3[3])
      - 0.233 (dout register to its output)
    * - ff_100C_1v95
-     - 0.480
+     - 0.441
      - 0.243
 
 Before the control registers were rebuilt, the same script gave -0.985 ns of setup at
@@ -302,8 +316,8 @@ and dec3 rises through a kit gate exactly when cmp_clk falls after the coarse co
 latest a bank decision can land. j then moves from 3 to 4, and bits 5, 4 and 3 of every fine code
 move late. The clock stops after the fine edge, so nothing disturbs the top plates while their
 settled value is read 2 ns later. Times below are in ns from the same start, schematic blocks
-with the logic netlist and its kit cells extracted from their layouts (``late_decision`` in a
-``signoff sim`` run of each corner).
+with the logic netlist and its kit cells extracted from their layouts (``late_decision`` in
+``.ci/run``).
 
 .. list-table:: ``late_decision``, a coarse decision at the bank's reset
    :header-rows: 1
@@ -316,38 +330,42 @@ with the logic netlist and its kit cells extracted from their layouts (``late_de
      - Fine edge
      - Margin
    * - tt
-     - 32.82
-     - 33.00
-     - 33.63, 33.76
-     - 35.00
-     - 34.77
-     - -0.22
+     - 32.83
+     - 33.01
+     - 33.62, 33.76
+     - 35.25
+     - 34.76
+     - -0.49
    * - ss
-     - 33.37
-     - 33.71
+     - 33.36
+     - 33.70
      - do not move
      - 
-     - 35.24
-     - not measured
+     - 35.26
+     - run void
    * - ff
-     - 32.62
-     - 32.75
-     - 33.19, 33.27
+     - 32.60
+     - 32.73
+     - 33.16, 33.25
      - 34.32
      - 34.60
      - +0.28
 
-At ss the coarse select falls 0.68 ns after the falling clock edge at 33.03 ns and closes the hold
-latches at 34.01 ns, while dec3 rises at 33.71 ns, so the latches do not take the late decision and
-the fine code keeps j = 3. For this input that costs 1 LSB (the fine cycle saturates at 7), but a
-decision that lands while the latches close can be taken by the latch of bit 2, which follows dec3
-directly, and missed by those of bits 1 and 0 behind the decode. At tt the previous logic gives
--0.29 ns with the same extracted cells and -0.01 ns with the plain ones. The latest decision that
-the fine code can still follow would have to land about 2.6 ns before the fine edge at ss, while a
-bank decision at 2 mV lands up to 1.44 ns after the coarse bank clock. Cutting later decisions off
-costs at most 1 LSB each only if the latches take the thermometer whole, and at ss it would cut
-most decisions within about 20 mV of a coarse threshold. The row stays on the pending list until
-the logic path and the arrays' settling are both shorter.
+At ss the coarse select falls 0.65 ns after the falling clock edge at 33.03 ns and the hold
+latches close at 34.00 ns, while dec3 rises at 33.68 ns (a run of the same deck that also saves
+the logic's nodes), so the latches do not take the late decision and the fine code keeps j = 3.
+The bench's edge measures then find nothing and the run is void, although the settling times
+that it prints give +0.46 ns. For this input the missed decision costs 1 LSB (the fine cycle
+saturates at 7), but a decision that lands while the latches close can be taken by the latch of
+bit 2, which follows dec3 directly, and missed by those of bits 1 and 0 behind the decode. At tt
+the previous logic gave -0.29 ns with the same extracted cells and -0.01 ns with the plain ones,
+and a first rebuild with mux code drivers gave -0.22 ns (``signoff sim`` runs), so the NAND-NAND
+drivers cost 0.26 ns on this path. The latest decision
+that the fine code can still follow would have to land about 2.6 ns before the fine edge at ss,
+while a bank decision at 2 mV lands up to 1.44 ns after the coarse bank clock. Cutting later
+decisions off costs at most 1 LSB each only if the latches take the thermometer whole, and at ss
+it would cut most decisions within about 20 mV of a coarse threshold. The row stays on the
+pending list until the logic path and the arrays' settling are both shorter.
 
 What is not run yet
 -------------------

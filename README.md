@@ -57,7 +57,9 @@ single NAND or NOR, with each select that is an OR of two clocks of the conversi
 ahead. The coarse select is registered on the rising edge and passed to the DACs by two latches
 that are open while `clk` is low, so the coarse codes leave half a clock after the sampling edge
 without a half-clock setup check. The coarse decisions reach the fine MSBs through three
-transparent hold latches and a NAND-NAND thermometer decode. `rst_n` must be released away from
+transparent hold latches and a NAND-NAND thermometer decode. The fine select comes from one
+register through strong inverters and reaches every DAC code through at most two simple gates,
+so the preset is back on the arrays early in the track slot. `rst_n` must be released away from
 a rising edge of `clk` (the benches release it three quarters of a clock after one). The
 converter benches simulate every kit cell of the logic from the kit's own layout, extracted with
 its junction areas and wiring capacitance, and `logic_sta` times the synthesized netlist with
@@ -128,37 +130,39 @@ are not given a wire load.
 ## Results
 
 The tables are `spec/table.md` of `signoff run signoff/freqdual.toml` and `signoff run
-signoff/bank.toml` in `.ci/run` on a clean clone of commit ba940a6, copied as printed. The
-drawn bank ended SIGNOFF PASS. The converter's rows all passed or stood on the pending list, but
-the run ended SIGNOFF FAIL, because the planted DAC fault's patch no longer applied to the DAC
-driver in its vrefp well. The patch was rebased afterwards and read 158.3 mV on `cdac_step2` at
-tt, which the row catches, and the whole of `.ci/run` has not been run again since. The comparator bank in every
-converter bench is the extracted layout (capacitance only). The other blocks are schematics with
-the wire loads of the floorplan, and no figure comes from the model, which is not built yet.
-Status words are signoff's own. Rows that read "not measured" or "missed" are on the pending list.
+signoff/bank.toml` in `.ci/run` on a clean clone of commit e8ae8c6, copied as printed. The
+comparator bank in every converter bench is the extracted layout (capacitance only), and every
+kit cell of the logic is extracted from the kit's own layout with its junction areas and wiring
+capacitance. The other blocks are schematics with the wire loads of the floorplan, and no figure
+comes from the model, which is not built yet. Status words are signoff's own. Rows that read
+"not measured" or "missed" are on the pending list. The slack rows of the routed logic read "not
+measured" because the logic flow is not built, while the synthesized logic meets setup and hold
+at the kit's slow and fast Liberty with a 5 % derate in the own rows `logic_sta_setup` and
+`logic_sta_hold`.
 
-In fast mode the converter uses 25.93 pJ a conversion at tt with the wires of the floorplan in
-place, 2.593 mW, over the 2.5 mW of the power row, which stands on the pending list. Before the
-wires it used 24.59 pJ. By block, from the supply straps in `ramp_fast` at tt:
+In fast mode the converter uses 29.77 pJ a conversion at tt, 2.977 mW, over the 2.5 mW of the
+power row, which stands on the pending list. Slow mode uses 30.07 pJ, 0.752 mW. By block, from
+the supply straps in `ramp_fast` and `ramp_slow` at tt:
 
 | Block | Fast mode (pJ) | Slow mode (pJ) |
 |---|---|---|
-| comparator bank (vdda) | 9.46 | 9.72 |
-| logic (vddd) | 6.26 | 6.26 |
-| reference charge (vdd times the vrefp current) | 5.26 | 5.27 |
-| DAC drivers (vdda) | 3.95 | 3.95 |
-| samplers (vdda) | 0.99 | 1.00 |
-| whole converter | 25.93 | 26.20 |
+| comparator bank (vdda) | 9.50 | 9.75 |
+| logic (vddd) | 10.41 | 10.42 |
+| reference charge (vdd times the vrefp current) | 4.93 | 4.96 |
+| DAC drivers (vdda) | 3.93 | 3.94 |
+| samplers (vdda) | 1.00 | 1.01 |
+| whole converter | 29.77 | 30.07 |
 
-The wires added about 1.4 pJ, mostly on the 48 code nets and inside the logic. Moving the DAC's
-last PMOS into a well on vrefp, 35 % narrower, took 0.9 pJ off the drivers and 0.3 pJ off the
-reference charge. The logic, which now drives each code net from a sized cell with both
-polarities at the same depth, costs 1.75 pJ more than the single-rail logic did with the same
-wires. The bank spends 4.7 pJ a comparison, 55 % of it in the latches, whatever the mode. Slow
-mode lowers the power about fourfold because it converts four times less often, but a conversion
-costs about as much as in fast mode, because a dynamic preamplifier discharges its outputs in
-every comparison whatever its tail current and the idle tail half's gate is still clocked. The
-own goal that slow mode costs less stands on the pending list.
+The logic drew 6.26 pJ when its kit cells were simulated from the kit's plain SPICE, which has
+neither junction areas nor the cells' own wiring. With the extracted cells the previous logic
+drew 9.15 pJ on `coarse_edges` at tt (a `signoff sim` run) against 10.56 pJ for the present one,
+which clocks two latches and more registers and drives the DAC MSBs through NAND pairs. The
+wires of the floorplan cost about 1.4 pJ, mostly on the 48 code nets and inside the logic. The
+bank spends 4.7 pJ a comparison, 55 % of it in the latches, whatever the mode. Slow mode lowers
+the power about fourfold because it converts four times less often, but a conversion costs about
+as much as in fast mode, because a dynamic preamplifier discharges its outputs in every
+comparison whatever its tail current and the idle tail half's gate is still clocked. The own
+goal that slow mode costs less stands on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -182,8 +186,8 @@ own goal that slow mode costs less stands on the pending list.
 | Mismatch, no trim: offset sigma of coarse interpolated threshold 4 (0 mV) | at most 8 | 3.7393 | mV | tt, sigma of 30 samples | 3.7393 | 3.7393 | met |
 | Mismatch, no trim: offset sigma of coarse interpolated threshold 6 (+400 mV) | at most 8 | 3.6762 | mV | tt, sigma of 30 samples | 3.6762 | 3.6762 | met |
 | Transistors, every corner: SFDR of the sampler loaded by its DACs, full scale, near Nyquist | at least 50 | 67.98 | dB | ff | 67.98 | 70.39 | met on the schematic |
-| Typical, fast mode at 100 MS/s: total power with logic and reference charge | at most 2.5 | 2.5927 | mW | tt | 2.5927 | 2.5927 | missed on the schematic |
-| Typical, slow mode at 25 MS/s: total power with logic and reference charge | at most 0.8 | 0.65494 | mW | tt | 0.65494 | 0.65494 | met on the schematic |
+| Typical, fast mode at 100 MS/s: total power with logic and reference charge | at most 2.5 | 2.9773 | mW | tt | 2.9773 | 2.9773 | missed on the schematic |
+| Typical, slow mode at 25 MS/s: total power with logic and reference charge | at most 0.8 | 0.75171 | mW | tt | 0.75171 | 0.75171 | met on the schematic |
 | Model, fast mode, every corner and mismatch sample: SNDR near Nyquist | at least 34 |  | dB |  |  |  | not measured |
 | Model against the transistor ramp, fast mode, typical: rms code difference | at most 0.3 |  | LSB |  |  |  | not measured |
 | Self-checking logic bench around the converter model: failed checks | at most 0 |  | checks |  |  |  | not measured |
@@ -204,8 +208,8 @@ own goal that slow mode costs less stands on the pending list.
 | Mismatch, no trim, slow mode: offset sigma of coarse interpolated threshold 2 (-400 mV) | at most 8 | 3.3415 | mV | tt slow=1, sigma of 30 samples | 3.3415 | 3.3415 | met |
 | Mismatch, no trim, slow mode: offset sigma of coarse interpolated threshold 4 (0 mV) | at most 8 | 4.3874 | mV | tt slow=1, sigma of 30 samples | 4.3874 | 4.3874 | met |
 | Mismatch, no trim, slow mode: offset sigma of coarse interpolated threshold 6 (+400 mV) | at most 8 | 4.1439 | mV | tt slow=1, sigma of 30 samples | 4.1439 | 4.1439 | met |
-| Typical, fast mode: energy a conversion, the fast power row at 100 MS/s | at most 25 | 25.926 | pJ | tt | 25.926 | 25.926 | missed on the schematic |
-| Typical, slow mode: energy a conversion, the slow power row at 25 MS/s | at most 32 | 26.198 | pJ | tt | 26.198 | 26.198 | met on the schematic |
+| Typical, fast mode: energy a conversion, the fast power row at 100 MS/s | at most 25 | 29.773 | pJ | tt | 29.773 | 29.773 | missed on the schematic |
+| Typical, slow mode: energy a conversion, the slow power row at 25 MS/s | at most 32 | 30.068 | pJ | tt | 30.068 | 30.068 | met on the schematic |
 | DAC bit 5 from 0 to 1 raises the differential top plate by 800 mV within 5 % | at least 760, at most 840 | 792.29 | mV | ff | 792.29 | 803.74 | met on the schematic |
 | DAC bit 4 from 0 to 1 raises the differential top plate by 400 mV within 5 % | at least 380, at most 420 | 396.61 | mV | ff | 396.61 | 402.31 | met on the schematic |
 | DAC bit 3 from 0 to 1 raises the differential top plate by 200 mV within 5 % | at least 190, at most 210 | 198.08 | mV | ff | 198.08 | 200.91 | met on the schematic |
@@ -215,8 +219,17 @@ own goal that slow mode costs less stands on the pending list.
 | Array gain within +1.3 % and -1.6 % of the typical 0.9656 | at least 0.9501, at most 0.9782 | 0.95662 |  | ff | 0.95662 | 0.97024 | met on the schematic |
 | MSB step settles to 0.1 LSB within 0.5 ns | at most 0.5 | 0.3996 | ns | ss | 0.30068 | 0.3996 | met on the schematic |
 | The latch output holds through reset and moves only on a new decision | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| The fine code settles to 0.1 LSB before the fine comparator clock edge | at least 0 | -3.6261 | ns | ss | -3.6261 | 0.70242 | missed on the schematic |
-| A coarse decision as late as the bank's reset: the fine code settles to 0.1 LSB before the fine comparator edge | at least 0 | -1.167 | ns | ss | -1.167 | 0.43769 | missed on the schematic |
+| The fine code settles to 0.1 LSB before the fine comparator clock edge | at least 0 | -4.9489 | ns | ss | -4.9489 | 0.68883 | missed on the schematic |
+| A coarse decision as late as the bank's reset: the fine code settles to 0.1 LSB before the fine comparator edge | at least 0 |  | ns |  |  |  | not measured |
+| Transistors, fast mode, ss, 1.62 V, 85 C: largest code error on a 128-sample full-scale ramp | at most 1 | 1 | LSB | ss temp=85 | 1 | 1 | met on the schematic |
+| Transistors, fast mode, ss, 1.62 V, 85 C: codes missing on the ramp | at most 0 | 0 | codes | ss temp=85 | 0 | 0 | met on the schematic |
+| Transistors, fast mode: sampling rate on the ramp, five clocks of 500 MHz a conversion | at least 99.9, at most 100.1 | 100 | MS/s | ss | 99.999 | 100 | met on the schematic |
+| Transistors, fast mode, ss, 1.62 V, 85 C: sampling rate on the ramp | at least 99.9, at most 100.1 | 100 | MS/s | ss temp=85 | 100 | 100 | met on the schematic |
+| Transistors, slow mode: sampling rate on the ramp, five clocks of 125 MHz a conversion | at least 24.99, at most 25.01 | 25 | MS/s | tt | 25 | 25 | met on the schematic |
+| Transistors, fast mode: largest code error for inputs 2 mV either side of each coarse threshold | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| Transistors, fast mode, ss, 1.62 V, 85 C: largest code error 2 mV either side of each coarse threshold | at most 1 | 1 | LSB | ss temp=85 | 1 | 1 | met on the schematic |
+| Synthesized logic, slow and fast Liberty, 500 MHz, 5 % derate, estimated wires: worst setup slack | at least 0 | 0 | ns | tt | 0 | 0 | met |
+| Synthesized logic, slow and fast Liberty, 500 MHz, 5 % derate, estimated wires: worst hold slack | at least 0 | 0.2327 | ns | tt | 0.2327 | 0.2327 | met |
 | Bank without mismatch, ss, 1.62 V, -40 C: largest threshold offset of the fourteen thresholds | at most 1 | 0.84375 | mV | ss exact=1 | 0.84375 | 0.84375 | met |
 | Over-range input, 0.3 V and 1.5 V a side: largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sampler device | at most 1.98 | 2.0856 | V | ff | 1.8422 | 2.0856 | missed on the schematic |
 | Over-range input: held differential sample within half an LSB of the input at either extreme | at most 12.5 | 10.956 | mV | ss | 1.9249 | 10.956 | met on the schematic |
