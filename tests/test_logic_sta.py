@@ -15,8 +15,8 @@ TOP_LEVEL = ROOT / "cells" / "freqdual.spice"
 SLOW = logic_sta.LIBERTY_DIR / "sky130_fd_sc_hd__ss_n40C_1v60.lib"
 
 
-def half_cycle_arguments(work, netlist="sta_half_cycle.v", period=2.0, derate=0.0):
-    return [str(CASES / netlist), str(CASES / "sta_half_cycle.json"),
+def half_cycle_arguments(work, netlist=CASES / "sta_half_cycle.v", period=2.0, derate=0.0):
+    return [str(netlist), str(CASES / "sta_half_cycle.json"),
             str(CASES / "sta_half_cycle_stat.txt"), str(TOP_LEVEL),
             "--top", "sta_half_cycle", "--period", str(period), "--derate", str(derate),
             "--liberty", str(SLOW), "--work", str(work)]
@@ -138,14 +138,19 @@ def test_output_port_loads():
 # bad inputs
 
 def test_missing_netlist_fails(tmp_path, capsys):
-    status, out, err = run(half_cycle_arguments(tmp_path, netlist="missing.v"), capsys)
+    status, out, err = run(half_cycle_arguments(tmp_path, netlist=CASES / "missing.v"), capsys)
     assert status == 1
     assert out == ""
     assert "file not found" in err and len(err.strip().splitlines()) == 1
 
 
 def test_unlinked_netlist_fails(tmp_path, capsys):
-    status, out, err = run(half_cycle_arguments(tmp_path, netlist="sta_unlinked.v"), capsys)
+    # the inverter becomes a cell of no library
+    netlist = tmp_path / "sta_unlinked.v"
+    text = (CASES / "sta_half_cycle.v").read_text()
+    assert text.count("sky130_fd_sc_hd__inv_1") == 1
+    netlist.write_text(text.replace("sky130_fd_sc_hd__inv_1", "nokit__inv_1"))
+    status, out, err = run(half_cycle_arguments(tmp_path, netlist=netlist), capsys)
     assert status == 1
     assert out == ""
     assert "does not link" in err and "nokit__inv_1" in err
