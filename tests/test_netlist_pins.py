@@ -5,6 +5,7 @@ import re
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -228,8 +229,6 @@ def test_sar_ctrl_code_drivers(built, pins):
 def test_kit_cells_simulate_with_their_layout_parasitics(built):
     # every kit cell in the logic netlist and the benches, and no other, has its
     # own entry in the sign-off configuration
-    import tomllib
-
     used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\b", (built / "sar_ctrl.spice").read_text()))
     for deck in (ROOT / "tb").glob("*.spice"):
         used |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\b", deck.read_text()))

@@ -21,7 +21,6 @@ LIBERTY_FILES = [LIBERTY_DIR / f"sky130_fd_sc_hd__{corner}.lib" for corner in CO
 
 TOP = "sar_ctrl"
 INPUTS = ("clk", "rst_n", "dec")
-STA_TIMEOUT_S = 300
 
 # input capacitance per um of gate width: the kit's inv_1 A pin over its 1.65 um
 GATE_FF_PER_UM = 1.45
@@ -320,11 +319,8 @@ def worst(timings, check):
 
 def run_corner(liberty, script, log):
     corner = corner_name(liberty)
-    try:
-        result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True,
-                                text=True, timeout=STA_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise StaError(f"sta at {corner} took more than {STA_TIMEOUT_S} s") from None
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True,
+                            text=True)
     text = result.stdout + result.stderr
     log.write_text(text)
     check_messages(text, corner)
