@@ -209,9 +209,9 @@ Review of the drawn bank
 ------------------------
 
 The converter with its extracted bank was read again as netlists, benches and figure scripts, by
-the same rules. Cases D1, D2 and D4 below, and L1 from the logic at ss, are taken into the
-design. D3 (slow-mode energy) and D5 (comparator noise) are open with the slow-mode work and the
-model.
+the same rules. Cases D1, D2 and D4 below, L1 from the logic at ss and W1 in the README, are
+taken into the design. D3 (slow-mode energy) and D5 (comparator noise) are open with the slow-mode
+work and the model.
 
 .. list-table::
    :header-rows: 1
@@ -259,3 +259,9 @@ model.
        conversion.
      - Cells from their layouts, single-gate control registers, coarse select through latches.
      - ``logic_sta_*``, ``coarse_edges``, ``ramp_fast`` at ss, -40 and 85 C.
+   * - W1
+     - minor
+     - The README marked the first word after reset valid, but that word does not yet convert the
+       input.
+     - The README says to discard it.
+     - Documents only. The converter benches skip the first two conversions after reset.

@@ -49,7 +49,8 @@ so that one code step is 25 mV on the differential top plates.
 The bench clock `clk` runs at five times the sample rate (500 MHz in fast mode, 125 MHz in slow
 mode). `sample` is high for the first clock of each conversion, the comparator clock is high in
 the third (coarse) and fifth (fine), and `dout` and `valid` are loaded at the sampling edge of
-the following conversion. `valid` rises with the first word after reset and stays high.
+the following conversion. `valid` rises with the first word after reset and stays high, but the
+first word after reset does not yet convert the input and must be discarded.
 
 The logic has one clock of 2 ns in fast mode, and at ss, 1.62 V and -40 C a kit register and one
 gate take most of it. Every control register is therefore loaded from register outputs through a
